@@ -1,0 +1,43 @@
+* Bias: current mirrors from the 10 uA input and the filtered references
+
+.subckt bias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss
+
+* input diode and 10 uA sinks for the blocks
+xnd ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn1 ib_csa ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn2 ib_buf ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn3 ib_ota ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn4 ib_rep ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* PMOS diode at 10 uA for the reference currents
+xn5 pd ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* v_rst: 10 uA in the same resistor as the reset replica
+xp1 vr0 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xr1 vr0 vss vss rhigh w=0.5u l=10u
+* 2 MOhm and 20 pF, corner near 4 kHz
+xr2 vr0 v_rst vss rhigh w=0.5u l=676u
+xc2 v_rst vss cap_cmim w=115u l=115u
+xb2 vr0 bypass v_rst vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* v_ls: 5 uA in 10 kOhm, filtered like v_rst
+xp2 vl0 pd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr3 vl0 vss vss rppd w=1u l=38u
+xr4 vl0 v_ls vss rhigh w=0.5u l=676u
+xc4 v_ls vss cap_cmim w=115u l=115u
+xb4 vl0 bypass v_ls vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* v_icm and v_cm: 5 uA each, decoupled against the integrator's switched capacitors
+xp3 v_icm pd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr5 v_icm vss vss rhigh w=0.5u l=19.2u
+xc5 v_icm vss cap_cmim w=82u l=82u
+xp4 v_cm pd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr6 v_cm vss vss rhigh w=0.5u l=28.9u
+xc6 v_cm vss cap_cmim w=82u l=82u
+
+* v_refi: the buffer's follower at 3/20 scale, gate on v_ls, so it tracks the baseline
+xp5 v_refi pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u
+xmf vss v_ls v_refi v_refi sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u
+
+.ends bias

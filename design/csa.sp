@@ -1,0 +1,13 @@
+* Charge amplifier: core, feedback capacitors and slow reset
+
+.include csa_amp.sp
+.include cal_cap.sp
+.include sci_fb.sp
+.include slow_reset.sp
+
+.subckt csa inp out v_rst rst release hold_off mode ib_csa ib_rep vdd vss
+xamp inp v_rst out mode ib_csa vdd vss csa_amp
+xcal inp out cal_cap
+xsci inp out mode vdd vss sci_fb
+xrst inp out rst release hold_off mode ib_rep vdd vss slow_reset
+.ends csa

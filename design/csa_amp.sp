@@ -1,0 +1,65 @@
+* Charge amplifier core: PMOS-input folded cascode with a regulated output cascode
+
+* The folding sinks sit near 0.2 V, where this kit's NMOS shows an Early voltage
+* near 1.5 V, so the plain stage gives only 45 to 53 dB. A small amplifier holds
+* the output cascode's source still and brings the gain back to 70 dB. A second
+* stage would do it too, but its pole makes the loop unstable while the reset
+* switch passes through a few kOhm.
+.subckt csa_amp inp inn out mode ib vdd vss
+
+* bias from the 10 uA input
+xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 20 uA into the sink diode
+xpn nb ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnb nb nb vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+* 10 uA into the left cascode's bias
+xpc vcn ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnc vcn vcn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnp vcp nb vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+* weak diode holds vcp low enough for the wide-swing mirror
+xpp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tail, x80 of the input diode: 0.80 mA
+xtail tail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=54.4p ad=54.4p ps=331u pd=331u
+
+* input pair at gm/Id about 15, 0.40 mA each; bodies on the tail for headroom at 1.08 V
+xm1 fl inn tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=136p ad=136p ps=827u pd=827u
+xm2 fr inp tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=136p ad=136p ps=827u pd=827u
+
+* sinks, x22.5 of the sink diode: 0.45 mA, so 0.05 mA folds
+xm3 fl nb vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
+xm4 fr nb vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
+
+* NMOS cascodes, the output one regulated
+xm5 xl vcn fl vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+xm6 out vreg fr vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+
+* wide-swing PMOS mirror, gates on the left cascode's drain
+xm7 sl xl vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
+xm8 sr xl vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
+xm9 xl vcp sl vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+xm10 out vcp sr vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+
+* regulation amplifier: PMOS pair compares fr with the left fold node, 10 uA tail
+* Taking fl as its reference keeps both sinks at the same drain voltage.
+xa1 at ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa2 an fl at vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa3 vreg fr at vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa4 an an vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa5 vreg an vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* keeps the regulation loop well below the fold node's pole
+xca vreg vss cap_cmim w=10u l=10u
+
+* science push-pull branch, idle in calibration
+* x5 of the mirror sources over 2 mA when the left branch takes the whole sink
+xm11 pe mode_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
+xm12 out xl pe vdd sg13_lv_pmos w=400u l=2u ng=40 as=136p ad=136p ps=827u pd=827u
+xm13 out mode ne vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
+* sinks the branch's idle 0.4 mA
+xm14 ne nb vss vss sg13_lv_nmos w=320u l=2u ng=32 as=109p ad=109p ps=662u pd=662u
+
+* mode inverter
+xmi1 mode_b mode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi2 mode_b mode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends csa_amp

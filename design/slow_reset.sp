@@ -1,0 +1,53 @@
+* Slow reset: a switch across Cf whose gate is held on C_h and stepped down by C_sr
+
+.subckt slow_reset inp out rst release hold_off mode ib vdd vss
+
+* reset switch across Cf, 2 kOhm at the replica level
+xsw inp g out vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+
+* science switch: hard reset of 72 pF, 0.1 % in two periods from saturation at ss_cold
+xsci inp gs out vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.1p ad=4.1p ps=28u pd=28u
+xgs1 gs_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgs2 gs_b mode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgs3 gs_b rst gsn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgs4 gsn mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgs5 gs gs_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgs6 gs gs_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* replica: a half-width diode at 20 uA sits at the switch's 2 kOhm gate level
+* Its source sits on two of the resistors that set v_rst, so it tracks v_rst.
+xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr rep ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrep rep rep reps vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrr1 reps vss vss rhigh w=0.5u l=10u
+xrr2 reps vss vss rhigh w=0.5u l=10u
+
+* hard reset: gate to vdd, C_h to the replica
+xhv g rst_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhr h rst_b rep vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* release: gate joins C_h while rst and hold_off are both low
+xj1 g rst gh vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xj2 gh hold_off h vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* C_sr/C_h = 0.055 takes the switch from 2 kOhm to about 200 kOhm in five steps
+xch h vss cap_cmim w=26u l=26u
+xcsr s vss cap_cmim w=6.2u l=6.2u
+xs1 h release_b s vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 s release_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hold off
+xho g hold_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The replica only pulls down fast, so C_h waits at vdd through hold off.
+xhp h hold_off_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* local inverters
+xi1 rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi2 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi3 release_b release vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi4 release_b release vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi5 hold_off_b hold_off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi6 hold_off_b hold_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends slow_reset

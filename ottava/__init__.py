@@ -1,0 +1,3 @@
+from .raw import RawFileError
+
+__all__ = ["RawFileError"]
