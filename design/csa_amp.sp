@@ -35,8 +35,8 @@ xm5 xl vcn fl vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xm6 out vreg fr vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
 
 * wide-swing PMOS mirror, gates on the left cascode's drain
-xm7 sl xl vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
-xm8 sr xl vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
+xm7 sl xl vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+xm8 sr xl vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
 xm9 xl vcp sl vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
 xm10 out vcp sr vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
 
@@ -51,12 +51,18 @@ xa5 vreg an vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xca vreg vss cap_cmim w=10u l=10u
 
 * science push-pull branch, idle in calibration
-* x5 of the mirror sources over 2 mA when the left branch takes the whole sink
+* short and about x6 of the mirror, so it adds little to the mirror pole and sources over 2 mA
 xm11 pe mode_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
-xm12 out xl pe vdd sg13_lv_pmos w=400u l=2u ng=40 as=136p ad=136p ps=827u pd=827u
+xm12 out xl pe vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=207u pd=207u
 xm13 out mode ne vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
 * sinks the branch's idle 0.4 mA
 xm14 ne nb vss vss sg13_lv_nmos w=320u l=2u ng=32 as=109p ad=109p ps=662u pd=662u
+
+* In science the x6 branch quadruples the output current per input volt, so
+* a switched load brings the loop's crossover back near 35 MHz.
+xcsl1 out csl cap_cmim w=80u l=80u
+xcsl2 out csl cap_cmim w=80u l=80u
+xswl csl mode vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=13.6p ad=13.6p ps=83u pd=83u
 
 * mode inverter
 xmi1 mode_b mode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,42 @@
+* The whole channel with its sources and loads, shared by the channel benches
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include sg13g2_stdcell.spice
+.include ../design/frontend.sp
+.include ../build/rtl/sequencer.sp
+
+.param vdd=1.2
+.param tclk=19.27n
+* Period 0 of crossing 0 starts on the third rising clock edge after rst_n rises.
+.param tzero={3.5*tclk}
+.options reltol=1e-3 num_threads=1 rshunt=1e12
+
+* supply through its bond wire resistance
+vsupply vdd_s 0 {vdd}
+rsupply vdd_s vdd 0.2
+
+* bias current with its source's output resistance
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+
+* clock and reset through 50 Ohm with 0.2 ns edges
+vclk clk_s 0 pulse(0 {vdd} {0.5*tclk} 0.2n 0.2n {0.5*tclk-0.2n} {tclk})
+rclk clk_s clk 50
+vrstn rst_n_s 0 pwl(0 0 {tclk} 0 {tclk+0.2n} {vdd})
+rrstn rst_n_s rst_n 50
+rmode mode_s mode_in 50
+
+* detector
+cdet inp 0 20p
+
+* the later SAR: a kit switch and 1 pF on each output, out_sci sampled mid period 15
+xcp out_cal_p 0 cap_cmim w=25.6u l=25.6u
+xcn out_cal_n 0 cap_cmim w=25.6u l=25.6u
+xsars out_sci sar sci_s 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcs sci_s 0 cap_cmim w=25.6u l=25.6u
+vsar sar_s 0 pulse(0 {vdd} {tzero+15.5*tclk} 0.2n 0.2n {0.3*tclk} {16*tclk})
+rsar sar_s sar 50
+
+xfe inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias vdd 0 frontend

@@ -1,0 +1,84 @@
+* Integrator block transient over one crossing
+* buf steps 0.22 V before period 8; eight transfers follow. A second run puts
+* 2 mV in series with one OTA input and reads the output after the reset.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../design/int_ota.sp
+.include ../design/int_sc.sp
+.include ../design/integrator.sp
+.param vdd=1.2
+.param period=19.27n
+.param vos=0
+.options method=gear reltol=1e-4 num_threads=1 rshunt=1e12
+
+* supplies, separate for the OTA to read its current
+vdd_ota vdd_ota 0 {vdd}
+vdd_sc vdd_sc 0 {vdd}
+vss vss 0 0
+
+* bias block: 10 uA sink, references behind 1 kOhm
+iib ib vss 10u
+rib ib vss 10meg
+vicm icm_src 0 0.35
+ricm icm_src v_icm 1k
+vcm cm_src 0 0.52
+rcm cm_src v_cm 1k
+vrefi refi_src 0 0.55
+rrefi refi_src v_refi 1k
+
+* buf: baseline 0.55 V, 0.77 V from period 7.5 until the next crossing's reset
+vbuf buf_src 0 pwl(0 0.55 {7.5*period} 0.55 {7.5*period+1n} 0.77 {16.2*period} 0.77 {16.2*period+1n} 0.55)
+rbuf buf_src buf 1k
+
+* phases through 50 Ohm, 0.2 ns edges, 0.5 ns gaps
+vphi1 phi1_src 0 pulse(0 {vdd} {8*period+0.25n} 0.2n 0.2n {period/2-0.9n} {period} 8)
+rphi1 phi1_src phi1 50
+vphi2 phi2_src 0 pulse(0 {vdd} {8.5*period+0.25n} 0.2n 0.2n {period/2-0.9n} {period} 8)
+rphi2 phi2_src phi2 50
+* The run starts inside irst (middle of period 0), where the DC state is defined.
+virst irst_src 0 pwl(0 {vdd} {2*period-0.2n} {vdd} {2*period} 0 {16.5*period} 0 {16.5*period+0.2n} {vdd})
+rirst irst_src irst 50
+
+* integrator, children placed here to reach the OTA input and supply
+xsc buf v_refi v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd_sc vss int_sc
+vos ip ip_ota {vos}
+xota ip_ota in out_p out_n phi1 phi2 v_cm ib vdd_ota vss int_ota
+
+* SAR sampling arrays
+cload_p out_p 0 1p
+cload_n out_n 0 1p
+
+* The switched-capacitor CMFB has no DC operating point. At time zero these
+* keepers set the state its refresh reaches, then carry no current.
+bkeep1 0 xota.ctrl1 i={(0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)-v(xota.ctrl1))/1e6*(time<1e-12 ? 1 : 0)}
+bkeep2 0 xota.ctrl2 i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.ctrl2))/1e6*(time<1e-12 ? 1 : 0)}
+.nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
+
+.control
+save v(out_p) v(out_n) i(vdd_ota) i(vdd_sc)
+tran 20p 319.882n
+let diff=v(out_p)-v(out_n)
+let cm=0.5*(v(out_p)+v(out_n))
+meas tran out_reset_v find diff at=152.233n
+meas tran out_diff_v find diff at=316.028n
+meas tran out_cm_v find cm at=316.028n
+meas tran out_cm_reset_v find cm at=152.233n
+meas tran i_ota avg i(vdd_ota) from=154.160n to=308.320n
+meas tran i_sc avg i(vdd_sc) from=154.160n to=308.320n
+let i_ota_ma=-i_ota*1e3
+let i_switch_ma=-i_sc*1e3
+echo "out_reset_v = $&out_reset_v"
+echo "out_diff_v = $&out_diff_v"
+echo "out_cm_v = $&out_cm_v"
+echo "out_cm_reset_v = $&out_cm_reset_v"
+echo "i_ota_ma = $&i_ota_ma"
+echo "i_switch_ma = $&i_switch_ma"
+alterparam vos=2m
+reset
+tran 20p 154.160n
+let diff=v(out_p)-v(out_n)
+meas tran out_reset_vos_v find diff at=152.233n
+echo "out_reset_vos_v = $&out_reset_vos_v"
+.endc
+.end

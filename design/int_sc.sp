@@ -1,0 +1,82 @@
+* Gate-bootstrapped NMOS switch between a and b, on while clk is high.
+* While off, cboot charges to vdd between top and bottom; while on, it sits
+* between the gate and terminal a, so the gate is about vdd above the signal
+* and no oxide sees more than the supply. The bottom plate charges from a.
+.subckt int_sc_switch a b clk clkb vdd vss wsw=6u cbw=12u
+xmbot bot clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate to ground while off
+xmfollow bot gate a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate to the signal while on
+xmcharge top gate vdd top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate to vdd while off; its well rides on top
+xmlift gate pass top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ top plate onto the gate while on
+xmpassoff pass gate top top sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds mlift off while the gate is low
+xmpasson pass gate bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps mlift's gate on the signal, so its oxide sees vdd
+xmstart pass clk bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starts the turn-on
+xmprotect gate vdd low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the pull-down's drain below vdd
+xmgateoff low clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate to ground while off
+xcboot top bot cap_cmim w={cbw} l={cbw} $ about eight times the gate node
+xswitch b gate a vss sg13_lv_nmos w={wsw} l=0.13u ng=2 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+1.4e-6} pd={2*wsw+1.4e-6}
+.ends int_sc_switch
+
+* Switched-capacitor integrator around int_ota, forward Euler, fully differential.
+* phi1 samples buf and v_refi on the two Cs against v_icm; phi2 shorts their
+* input plates and moves the difference onto Cf. irst parks Cf between v_icm and
+* v_cm with its output plates cut off from the OTA, so the OTA drives only its
+* output load during the reset. The OTA outputs op and on are the block outputs.
+.subckt int_sc buf v_refi v_icm v_cm phi1 phi2 irst op on ip in vdd vss
+
+* local clocks
+* Each phase passes two inverters to the switches on the OTA side and four to
+* the bootstrapped ones, so the OTA-side plate opens first (bottom-plate sampling).
+xminv_p1_b1_n p1_b1 phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+xminv_p1_b1_p p1_b1 phi1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_p1_d2_n p1_d2 p1_b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p1_d2_p p1_d2 p1_b1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_p1_b3_n p1_b3 p1_d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p1_b3_p p1_b3 p1_d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_p1_d4_n p1_d4 p1_b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p1_d4_p p1_d4 p1_b3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_p2_b1_n p2_b1 phi2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+xminv_p2_b1_p p2_b1 phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_p2_d2_n p2_d2 p2_b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p2_d2_p p2_d2 p2_b1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_p2_b3_n p2_b3 p2_d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p2_b3_p p2_b3 p2_d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_p2_d4_n p2_d4 p2_b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p2_d4_p p2_d4 p2_b3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_ir_b1_n ir_b1 irst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+xminv_ir_b1_p ir_b1 irst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_ir_d2_n ir_d2 ir_b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_ir_d2_p ir_d2 ir_b1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_ir_b3_n ir_b3 ir_d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_ir_b3_p ir_b3 ir_d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_ir_d4_n ir_d4 ir_b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_ir_d4_p ir_d4 ir_b3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* capacitors
+xcs_p cso_p csi_p cap_cmim w=14.1u l=14.1u $ Cs 300 fF, bottom plate on the driven input side
+xcs_n cso_n csi_n cap_cmim w=14.1u l=14.1u
+xcf_p in cfo_p cap_cmim w=28.23u l=28.23u $ Cf 1.2 pF, bottom plate on the output side
+xcf_n ip cfo_n cap_cmim w=28.23u l=28.23u
+
+* sampling, phi1
+xs1_p buf csi_p p1_d4 p1_b3 vdd vss int_sc_switch wsw=6u cbw=12u $ 0.55 to 0.77 V, under 400 Ohm at ss_cold
+xs1_n v_refi csi_n p1_d4 p1_b3 vdd vss int_sc_switch wsw=6u cbw=12u
+xms3_p cso_p p1_d2 v_icm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.35 V, about 1.2 kOhm at ss_cold
+xms3_n cso_n p1_d2 v_icm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* transfer, phi2
+xs2 csi_n csi_p p2_d4 p2_b3 vdd vss int_sc_switch wsw=6u cbw=12u $ shorts the input plates, no common-mode charge moves
+xms4_p cso_p p2_d2 in vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ in the loop, 600 Ohm puts its pole past 800 MHz
+xms4_n cso_n p2_d2 ip vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+
+* reset, irst
+xms5_p in ir_d2 v_icm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ OTA inputs and Cf input plates to v_icm
+xms5_n ip ir_d2 v_icm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Cf output plates to v_cm. Their charge is harmless: the input node is
+* already isolated when these open, and the OTA then drives the plates.
+xms6_p cfo_p ir_d4 v_cm vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ long channel at 0.52 V, 1.3 kOhm at ss_cold
+xms6_n cfo_n ir_d4 v_cm vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+
+* Cf to the OTA outputs except in irst
+xs7_p cfo_p op ir_b3 ir_d4 vdd vss int_sc_switch wsw=16u cbw=18u $ in the loop with Cf, 0.30 to 0.74 V
+xs7_n cfo_n on ir_b3 ir_d4 vdd vss int_sc_switch wsw=16u cbw=18u
+.ends int_sc
