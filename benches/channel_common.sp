@@ -10,12 +10,15 @@
 .param vdd=1.2
 .param tclk=19.27n
 * Period 0 of crossing 0 starts on the third rising clock edge after rst_n rises.
+.param trstn={tclk}
 .param tzero={3.5*tclk}
 .options reltol=1e-3 num_threads=1 rshunt=1e12
 
-* supply through its bond wire resistance
+* supply through its bond wire resistance; the start-up bench ramps it
+.param ramp=0
 vsupply vdd_s 0 {vdd}
-rsupply vdd_s vdd 0.2
+vramp vdd_r vdd_s pwl(0 {-ramp*vdd} 1u 0)
+rsupply vdd_r vdd 0.2
 
 * bias current with its source's output resistance
 ibias vdd ibias 10u
@@ -24,7 +27,7 @@ rbias vdd ibias 10meg
 * clock and reset through 50 Ohm with 0.2 ns edges
 vclk clk_s 0 pulse(0 {vdd} {0.5*tclk} 0.2n 0.2n {0.5*tclk-0.2n} {tclk})
 rclk clk_s clk 50
-vrstn rst_n_s 0 pwl(0 0 {tclk} 0 {tclk+0.2n} {vdd})
+vrstn rst_n_s 0 pwl(0 0 {trstn} 0 {trstn+0.2n} {vdd})
 rrstn rst_n_s rst_n 50
 rmode mode_s mode_in 50
 

@@ -7,23 +7,35 @@ vmode mode_s 0 0
 iq inp 0 pulse(0 80u {tzero+39.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 
 .tran 1n {tzero+48.5*tclk}
-.save v(out_cal_p) v(out_cal_n) v(out_sci) v(xfe.phi1) v(xfe.phi2) v(xfe.buf) v(inp)
-
-* outputs at the end of the empty crossing 1 and of crossing 2
-.meas tran base_v find par('v(out_cal_p)-v(out_cal_n)') at={tzero+32.25*tclk}
-.meas tran full_v find par('v(out_cal_p)-v(out_cal_n)') at={tzero+48.25*tclk}
-.meas tran out_fs_v param='full_v-base_v'
-.meas tran out_cm_v find par('(v(out_cal_p)+v(out_cal_n))/2') at={tzero+48.25*tclk}
-
-* non-overlap gaps at half supply over the integrating periods of crossing 2
-.meas tran gap12_1 trig v(xfe.phi1) val={vdd/2} fall=1 td={tzero+40*tclk} targ v(xfe.phi2) val={vdd/2} rise=1 td={tzero+40*tclk}
-.meas tran gap12_8 trig v(xfe.phi1) val={vdd/2} fall=8 td={tzero+40*tclk} targ v(xfe.phi2) val={vdd/2} rise=8 td={tzero+40*tclk}
-.meas tran gap21_1 trig v(xfe.phi2) val={vdd/2} fall=1 td={tzero+40*tclk} targ v(xfe.phi1) val={vdd/2} rise=2 td={tzero+40*tclk}
-.meas tran gap21_7 trig v(xfe.phi2) val={vdd/2} fall=7 td={tzero+40*tclk} targ v(xfe.phi1) val={vdd/2} rise=8 td={tzero+40*tclk}
-.meas tran gap_ns param='min(min(gap12_1,gap12_8),min(gap21_1,gap21_7))*1e9'
 
 .control
+save v(out_cal_p) v(out_cal_n) v(xfe.phi1) v(xfe.phi2) v(xfe.xint.xota.ctrl1) v(xfe.xint.xota.ctrl2)
 run
-wrdata function_waves.txt v(out_cal_p) v(out_cal_n) v(out_sci) v(xfe.buf)
+let tclk = 19.27e-9
+let tzero = 3.5*tclk
+let diff = v(out_cal_p)-v(out_cal_n)
+let cm = (v(out_cal_p)+v(out_cal_n))/2
+
+* outputs at the end of the empty crossing 1 and of crossing 2
+let t1 = tzero+32.25*tclk
+let t2 = tzero+48.25*tclk
+meas tran base_v find diff at=$&t1
+meas tran full_v find diff at=$&t2
+meas tran out_cm_v find cm at=$&t2
+meas tran ctrl1 find v(xfe.xint.xota.ctrl1) at=$&t2
+meas tran ctrl2 find v(xfe.xint.xota.ctrl2) at=$&t2
+let out_fs_v = full_v-base_v
+print out_fs_v
+
+* smallest non-overlap gap at half supply over the integrating periods of crossing 2
+let half = @vsupply[dc]/2
+let start = tzero+40*tclk
+meas tran g12a trig v(xfe.phi1) val=$&half fall=1 td=$&start targ v(xfe.phi2) val=$&half rise=1 td=$&start
+meas tran g12b trig v(xfe.phi1) val=$&half fall=8 td=$&start targ v(xfe.phi2) val=$&half rise=8 td=$&start
+meas tran g21a trig v(xfe.phi2) val=$&half fall=1 td=$&start targ v(xfe.phi1) val=$&half rise=2 td=$&start
+meas tran g21b trig v(xfe.phi2) val=$&half fall=7 td=$&start targ v(xfe.phi1) val=$&half rise=8 td=$&start
+let gap_ns = min(vecmin(g12a), vecmin(g12b))
+let gap_ns = min(gap_ns, min(vecmin(g21a), vecmin(g21b)))*1e9
+print gap_ns
 .endc
 .end

@@ -59,10 +59,11 @@ xm13 out mode ne vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=4
 xm14 ne nb vss vss sg13_lv_nmos w=320u l=2u ng=32 as=109p ad=109p ps=662u pd=662u
 
 * In science the x6 branch quadruples the output current per input volt, so
-* a switched load brings the loop's crossover back near 35 MHz.
+* a switched 29 pF load brings the loop's crossover back near 35 MHz.
 xcsl1 out csl cap_cmim w=80u l=80u
 xcsl2 out csl cap_cmim w=80u l=80u
-xswl csl mode vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=13.6p ad=13.6p ps=83u pd=83u
+xcsl3 out csl cap_cmim w=80u l=80u
+xswl csl mode vss vss sg13_lv_nmos w=60u l=0.13u ng=6 as=20.4p ad=20.4p ps=124u pd=124u
 
 * mode inverter
 xmi1 mode_b mode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,181 @@
+"""Calibration ENC of the channel, an estimate from three runs at one corner.
+
+A short weighting run gives the weighting function and the chain gain, a .noise
+run and an AC run at the integrating operating point give the noise at the
+integrator input and its transfer from the detector, and ottava.enc integrates
+the one against the other and adds the sampled kT/C terms.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+
+from ottava import enc, raw, weighting  # noqa: E402
+from ottava.figures import print_figure  # noqa: E402
+from weighting import CHARGE, CROSSING, FIRST, PERIOD, READ, START, BenchError, crossing_outputs  # noqa: E402
+
+# Delays in periods, dense over the rise and the peak. The fall of the
+# integrator is linear and needs few points; the first and last are zero.
+DELAYS = [1.0, 3.0, 4.0, 4.75, 5.5, 6.0, 6.5, 7.2, 8.2, 10.5, 13.0, 15.6]
+
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|not available or has zero length", re.IGNORECASE)
+
+
+def model_lines():
+    """Models, temperature and cells under signoff; by hand the bench files' own tt lines serve."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        return [], False
+    lines = [f".include {header}"]
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        lines.append(f".include {netlist}")
+    lines.append(f".param vdd={float(os.environ.get('SIGNOFF_VDD', '1.2')):g}")
+    return lines, True
+
+
+def deck_body(path, under_signoff):
+    """A bench file's lines with its includes made absolute, and without its models under signoff."""
+    lines = []
+    for line in Path(path).read_text().splitlines()[1:]:
+        word = line.strip().lower()
+        if under_signoff and (word.startswith(".lib ") or word.startswith(".param vdd")):
+            continue
+        if word == ".end":
+            continue
+        match = re.match(r"^(\s*\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
+        if match and not Path(match.group(2)).is_absolute():
+            target = (Path(path).parent / match.group(2)).resolve()
+            if not target.exists():
+                stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                target = stdcells / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice" / match.group(2)
+            line = f"{match.group(1)}{target}{match.group(3)}"
+        lines.append(line)
+    return lines
+
+
+def weighting_deck(under_signoff, models):
+    crossings = FIRST + len(DELAYS)
+    lines = ["ENC bench: weighting function from 4 fC impulses", *models]
+    lines += deck_body(BENCHES / "channel_common.sp", under_signoff)
+    lines += ["vmode mode_s 0 0", "", "* one impulse a crossing after the empty reference crossing",
+              "vq inp q 0"]
+    for index, delay in enumerate(DELAYS):
+        crossing = FIRST + index
+        lines.append(f"iw{crossing:02d} q 0 pulse(0 {CHARGE / 5e-9:g} "
+                     f"{{tzero+{16 * crossing + delay:g}*tclk}} 0.1n 0.1n 4.9n {{1000*tclk}})")
+    lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}}", "",
+              ".control", "set filetype=binary", "save v(out_cal_p) v(out_cal_n) i(vq)", "run",
+              "write enc_weighting.raw v(out_cal_p) v(out_cal_n) i(vq)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(under_signoff, models):
+    lines = ["ENC bench: noise and transfer at the integrating operating point", *models]
+    lines += deck_body(BENCHES / "enc_noise.sp", under_signoff)
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, name, text, products):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    for product in products:
+        (folder / product).unlink(missing_ok=True)
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    seconds = time.monotonic() - start
+    if status != 0:
+        raise BenchError(f"{deck}: ngspice exited with {status}; see {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{deck}: '{line.strip()}' in {log}")
+    for product in products:
+        if not (folder / product).exists():
+            raise BenchError(f"{deck}: wrote no {product}; see {log}")
+    return seconds
+
+
+def operating_point(log):
+    # The .noise deck prints the CSA, buffer and gate offsets from the op.
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(csa_dc_v|buf_dc_v|gate_dc_v)\s*=\s*(\S+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    for name in ("csa_dc_v", "buf_dc_v", "gate_dc_v"):
+        if name not in found:
+            raise BenchError(f"{log}: the operating point did not print {name}")
+        # Offsets of tens of mV are normal; a wrong point is hundreds.
+        if abs(found[name]) > 0.1:
+            raise BenchError(f"{log}: {name} is {found[name]:.3g} V, so the CSA or the "
+                             "follower is not at its integrating operating point")
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "enc")
+    folder.mkdir(parents=True, exist_ok=True)
+    models, under_signoff = model_lines()
+    if not under_signoff and not (folder / ".spiceinit").exists():
+        shutil.copy(ROOT / ".spiceinit", folder / ".spiceinit")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    try:
+        # Weighting function
+        seconds_weighting = simulate(folder, "enc_weighting", weighting_deck(under_signoff, models),
+                                     ["enc_weighting.raw"])
+        delays, outputs, baseline, charge = crossing_outputs(folder / "enc_weighting.raw")
+        if len(delays) != len(DELAYS):
+            raise BenchError(f"the weighting run read {len(delays)} impulses, not {len(DELAYS)}")
+        shape = weighting.measure(delays, outputs, charge, baseline, PERIOD)
+        with open(folder / "enc_weighting.csv", "w") as handle:
+            handle.write("time,weight\n")
+            for value, weight in zip(shape.time, shape.weight):
+                handle.write(f"{value:.9e},{weight:.9e}\n")
+
+        # Noise and transfer
+        seconds_noise = simulate(folder, "enc_noise", noise_deck(under_signoff, models),
+                                 ["enc_noise.raw", "enc_transfer.raw"])
+        operating_point(folder / "enc_noise.log")
+        noise = raw.read_vectors(folder / "enc_noise.raw", ["frequency", "onoise_spectrum"])
+        transfer = raw.read_vectors(folder / "enc_transfer.raw", ["frequency", "transfer"])
+        if (len(noise["frequency"]) != len(transfer["frequency"])
+                or not np.allclose(noise["frequency"], transfer["frequency"], rtol=1e-9, atol=0)):
+            raise BenchError("the noise and transfer sweeps are not at the same frequencies")
+
+        # Estimate
+        noise_e = enc.noise_enc(noise["frequency"], np.abs(noise["onoise_spectrum"]) ** 2,
+                                np.abs(transfer["transfer"]), shape.time, shape.weight)
+        result = enc.estimate(noise_e, temperature, shape.peak_value)
+    except (BenchError, raw.RawFileError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    print_figure("peak_time_ns", shape.peak_time * 1e9)
+    print_figure("rise_periods", shape.rise_periods)
+    print_figure("fall_periods", shape.fall_periods)
+    print_figure("gain_v_per_c", shape.peak_value)
+    print_figure("weighting_minutes", seconds_weighting / 60)
+    print_figure("noise_minutes", seconds_noise / 60)
+    enc.print_estimate(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

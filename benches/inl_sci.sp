@@ -1,0 +1,72 @@
+Channel science INL: charge sweep over consecutive crossings
+
+.include channel_common.sp
+vmode mode_s 0 {vdd}
+
+* charges of 18 pC times the fraction, early in period 7 of crossings 3 to 8
+* The order is not monotonic, so a memory of the previous crossing shows as a residual.
+.param full=3.6m
+iq3 inp 0 pulse(0 {0.50*full} {tzero+55.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq4 inp 0 pulse(0 {0.01*full} {tzero+71.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq5 inp 0 pulse(0 {1.00*full} {tzero+87.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq6 inp 0 pulse(0 {0.10*full} {tzero+103.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq7 inp 0 pulse(0 {0.75*full} {tzero+119.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq8 inp 0 pulse(0 {0.25*full} {tzero+135.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+
+.tran 1n {tzero+144.5*tclk}
+
+.control
+save v(sci_s) v(out_sci) v(inp)
+run
+let tclk = 19.27e-9
+let tzero = 3.5*tclk
+compose fraction values 0.50 0.01 1.00 0.10 0.75 0.25
+let charges = 18e-12*fraction
+let outputs = 0*fraction
+let failed = 0
+
+* A failed measure keeps the value it had, so each starts from an impossible one.
+let unset = 1e9
+
+* lowest input from the reference crossing on
+* The grounded reset switches conduct if inp falls below 0 V.
+let inp_min_v = unset
+let start = tzero+32*tclk
+meas tran inp_min_v min v(inp) from=$&start
+if inp_min_v = unset
+  let failed = 1
+end
+
+* reference from the empty crossing 2
+let reference_v = unset
+let t = tzero+48*tclk
+meas tran reference_v find v(sci_s) at=$&t
+if reference_v = unset
+  let failed = 1
+end
+
+* crossings 3 to 8 less the reference
+let index = 0
+while index < length(fraction)
+  let output_v = unset
+  let t = tzero+(16*(index+3)+16)*tclk
+  meas tran output_v find v(sci_s) at=$&t
+  if output_v = unset
+    let failed = 1
+  end
+  let outputs[index] = output_v-reference_v
+  let index = index+1
+end
+
+* points for benches/inl.py
+if failed = 0
+  set tranplot = $curplot
+  setplot new
+  let charge = {$tranplot}.charges
+  let output = {$tranplot}.outputs
+  write inl_sci.raw charge output
+else
+  echo "error: a measure failed, so no points are written"
+end
+.endc
+.end
