@@ -3,11 +3,20 @@
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all test signoff pending release-bench weighting clean
+.PHONY: all setup test signoff pending sim release-bench clean
 
 all: sequencer
 
 include rtl/Makefile.inc
+
+# Debian and Python packages; the kit, ngspice, yosys, Icarus and signoff come with the machine image
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch > /dev/null
+	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest
+	@for tool in ngspice yosys iverilog vvp signoff; do \
+		command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
 
 test: sequencer
 	$(PYTHON) -m pytest -q tests

@@ -34,12 +34,13 @@ rmode mode_s mode_in 50
 * detector
 cdet inp 0 20p
 
-* the later SAR: a kit switch and 1 pF on each output, out_sci sampled mid period 15
+* the later SAR's 1 pF on each output; out_sci tracks through a kit switch in the
+* first half of period 15 and is held from its middle
 xcp out_cal_p 0 cap_cmim w=25.6u l=25.6u
 xcn out_cal_n 0 cap_cmim w=25.6u l=25.6u
-xsars out_sci sar sci_s 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsars out_sci sar sci_s 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xcs sci_s 0 cap_cmim w=25.6u l=25.6u
-vsar sar_s 0 pulse(0 {vdd} {tzero+15.5*tclk} 0.2n 0.2n {0.3*tclk} {16*tclk})
+vsar sar_s 0 pulse(0 {vdd} {tzero+15*tclk} 0.2n 0.2n {0.5*tclk-0.4n} {16*tclk})
 rsar sar_s sar 50
 
 xfe inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias vdd 0 frontend

@@ -23,11 +23,15 @@ sys.path.insert(0, str(BENCHES))
 
 from ottava import enc, raw, weighting  # noqa: E402
 from ottava.figures import print_figure  # noqa: E402
-from weighting import CHARGE, CROSSING, FIRST, PERIOD, READ, START, BenchError, crossing_outputs  # noqa: E402
+from weighting import CHARGE, FIRST, PERIOD, BenchError, crossing_outputs  # noqa: E402
 
 # Delays in periods, dense over the rise and the peak. The fall of the
 # integrator is linear and needs few points; the first and last are zero.
 DELAYS = [1.0, 3.0, 4.0, 4.75, 5.5, 6.0, 6.5, 7.2, 8.2, 10.5, 13.0, 15.6]
+SAVED = "v(out_cal_p) v(out_cal_n) i(vq) v(xfe.buf) v(xfe.v_refi) v(xfe.phi1)"
+CS_OVER_CF = 0.25
+TRANSFERS = 8
+ELECTRON = 1.602176634e-19
 
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|not available or has zero length", re.IGNORECASE)
@@ -70,15 +74,17 @@ def weighting_deck(under_signoff, models):
     crossings = FIRST + len(DELAYS)
     lines = ["ENC bench: weighting function from 4 fC impulses", *models]
     lines += deck_body(BENCHES / "channel_common.sp", under_signoff)
-    lines += ["vmode mode_s 0 0", "", "* one impulse a crossing after the empty reference crossing",
+    # Trapezoidal integration stops on timestep too small at ss_cold; gear does not.
+    lines += [".options method=gear", "vmode mode_s 0 0", "",
+              "* one impulse a crossing after the empty reference crossing",
               "vq inp q 0"]
     for index, delay in enumerate(DELAYS):
         crossing = FIRST + index
         lines.append(f"iw{crossing:02d} q 0 pulse(0 {CHARGE / 5e-9:g} "
                      f"{{tzero+{16 * crossing + delay:g}*tclk}} 0.1n 0.1n 4.9n {{1000*tclk}})")
     lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}}", "",
-              ".control", "set filetype=binary", "save v(out_cal_p) v(out_cal_n) i(vq)", "run",
-              "write enc_weighting.raw v(out_cal_p) v(out_cal_n) i(vq)", ".endc", ".end", ""]
+              ".control", "set filetype=binary", f"save {SAVED}", "run",
+              f"write enc_weighting.raw {SAVED}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -128,6 +134,27 @@ def operating_point(log):
     return found
 
 
+def split_frequency(frequency, transfer):
+    """Where the CSA's transfer falls to half of its integrating line, 1/(2 pi f Cf)."""
+    line = transfer[0] * frequency[0] / frequency
+    below = np.nonzero(transfer < 0.5 * line)[0]
+    if len(below) == 0 or below[0] < 10:
+        raise BenchError("the transfer never leaves its integrating line, or leaves it at once; "
+                         "the AC run is suspect")
+    return below[0]
+
+
+def wideband_term(frequency, output_psd, gain):
+    """Electrons of the noise at the integrator input that the eight PHI1 samples take.
+
+    Above the CSA's band the noise at buf minus v_refi no longer refers to the
+    input, and samples a period apart are uncorrelated, so it adds as eight
+    independent samples through Cs/Cf.
+    """
+    variance = float(np.trapezoid(output_psd, frequency))
+    return np.sqrt(TRANSFERS * variance) * CS_OVER_CF / abs(gain) / ELECTRON
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "enc")
     folder.mkdir(parents=True, exist_ok=True)
@@ -140,10 +167,14 @@ def main():
         # Weighting function
         seconds_weighting = simulate(folder, "enc_weighting", weighting_deck(under_signoff, models),
                                      ["enc_weighting.raw"])
-        delays, outputs, baseline, charge = crossing_outputs(folder / "enc_weighting.raw")
-        if len(delays) != len(DELAYS):
-            raise BenchError(f"the weighting run read {len(delays)} impulses, not {len(DELAYS)}")
-        shape = weighting.measure(delays, outputs, charge, baseline, PERIOD)
+        # The sum at the integrator input is the weighting function that the noise
+        # at that node sees, and it holds still while the output's baseline wanders.
+        crossings = crossing_outputs(folder / "enc_weighting.raw")
+        if len(crossings.delays) != len(DELAYS):
+            raise BenchError(f"the weighting run read {len(crossings.delays)} impulses, "
+                             f"not {len(DELAYS)}")
+        shape = weighting.measure(crossings.delays, crossings.sampled, crossings.charge,
+                                  crossings.sampled_reference, PERIOD)
         with open(folder / "enc_weighting.csv", "w") as handle:
             handle.write("time,weight\n")
             for value, weight in zip(shape.time, shape.weight):
@@ -160,9 +191,17 @@ def main():
             raise BenchError("the noise and transfer sweeps are not at the same frequencies")
 
         # Estimate
-        noise_e = enc.noise_enc(noise["frequency"], np.abs(noise["onoise_spectrum"]) ** 2,
-                                np.abs(transfer["transfer"]), shape.time, shape.weight)
-        result = enc.estimate(noise_e, temperature, shape.peak_value)
+        # Referred back through the dying transfer, the noise above the CSA's band
+        # would meet the sparse weighting function's corners, which are not the
+        # channel's. The weighting takes the band below the split, the samples the rest.
+        frequency = noise["frequency"]
+        output_psd = np.abs(noise["onoise_spectrum"]) ** 2
+        split = split_frequency(frequency, np.abs(transfer["transfer"]))
+        noise_e = enc.noise_enc(frequency[:split + 1], output_psd[:split + 1],
+                                np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
+        wideband_e = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
+        result = enc.estimate(noise_e, temperature, shape.peak_value,
+                              extra={"enc_sampled_wideband_e": wideband_e})
     except (BenchError, raw.RawFileError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -171,6 +210,7 @@ def main():
     print_figure("rise_periods", shape.rise_periods)
     print_figure("fall_periods", shape.fall_periods)
     print_figure("gain_v_per_c", shape.peak_value)
+    print_figure("split_mhz", frequency[split] / 1e6)
     print_figure("weighting_minutes", seconds_weighting / 60)
     print_figure("noise_minutes", seconds_noise / 60)
     enc.print_estimate(result)

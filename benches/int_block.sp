@@ -17,13 +17,15 @@ vdd_ota vdd_ota 0 {vdd}
 vdd_sc vdd_sc 0 {vdd}
 vss vss 0 0
 
-* bias block: 10 uA sink, references behind 1 kOhm
+* bias block: 10 uA sink, v_icm and v_cm as 5 uA into a resistor with 10 pF
 iib ib vss 10u
 rib ib vss 10meg
 vicm icm_src 0 0.35
-ricm icm_src v_icm 1k
+ricm icm_src v_icm 70k
+cicm v_icm 0 10p
 vcm cm_src 0 0.52
-rcm cm_src v_cm 1k
+rcm cm_src v_cm 104k
+ccm v_cm 0 10p
 vrefi refi_src 0 0.55
 rrefi refi_src v_refi 1k
 
@@ -56,7 +58,7 @@ bkeep2 0 xota.ctrl2 i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.ctrl2))/1e6
 .nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
 
 .control
-save v(out_p) v(out_n) i(vdd_ota) i(vdd_sc)
+save v(out_p) v(out_n) v(ip) v(in) i(vdd_ota) i(vdd_sc)
 tran 20p 319.882n
 let diff=v(out_p)-v(out_n)
 let cm=0.5*(v(out_p)+v(out_n))
@@ -64,6 +66,9 @@ meas tran out_reset_v find diff at=152.233n
 meas tran out_diff_v find diff at=316.028n
 meas tran out_cm_v find cm at=316.028n
 meas tran out_cm_reset_v find cm at=152.233n
+let icm=0.5*(v(ip)+v(in))
+meas tran in_cm_v find icm at=316.028n
+meas tran in_cm_reset_v find icm at=152.233n
 meas tran i_ota avg i(vdd_ota) from=154.160n to=308.320n
 meas tran i_sc avg i(vdd_sc) from=154.160n to=308.320n
 let i_ota_ma=-i_ota*1e3
@@ -72,6 +77,8 @@ echo "out_reset_v = $&out_reset_v"
 echo "out_diff_v = $&out_diff_v"
 echo "out_cm_v = $&out_cm_v"
 echo "out_cm_reset_v = $&out_cm_reset_v"
+echo "in_cm_v = $&in_cm_v"
+echo "in_cm_reset_v = $&in_cm_reset_v"
 echo "i_ota_ma = $&i_ota_ma"
 echo "i_switch_ma = $&i_switch_ma"
 alterparam vos=2m

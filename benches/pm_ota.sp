@@ -15,17 +15,24 @@
 .param state2=0
 .param vac=1
 .param iac=0
-.options num_threads=1 rshunt=1e12
+* A held state leaves the refresh capacitors and both plates of Cs on open
+* switches. rshunt gives those nodes 1 nS, which a 1 pF node outweighs above
+* 200 Hz, so that Newton sees no floating node.
+.options num_threads=1 rshunt=1e9
 
-* supplies and references
+* supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 iib ib vss 10u
 rib ib vss 10meg
+
+* bias block outputs, 5 uA into a resistor with 10 pF each
 vicm icm_src 0 0.35
-ricm icm_src v_icm 1k
+ricm icm_src v_icm 70k
+cicm v_icm 0 10p
 vcm cm_src 0 0.52
-rcm cm_src v_cm 1k
+rcm cm_src v_cm 104k
+ccm v_cm 0 10p
 vrefi refi_src 0 0.55
 rrefi refi_src v_refi 1k
 vbuf buf_src 0 0.55
@@ -49,30 +56,56 @@ iinj_n 0 load_n dc 0 ac {iac} 180
 cload_p load_p 0 1p
 cload_n load_n 0 1p
 
-* The inputs float at DC in every loop state. A servo through 100 MOhm sets them
-* to v_icm and nulls the differential output at DC only (its filter is 1e9 s).
-bdiff diff 0 v=v(load_p)-v(load_n)
-rlpf diff slow 1e9
-clpf slow 0 1
-bservo_p servo_p 0 v=v(v_icm)-0.5*v(slow)
-bservo_n servo_n 0 v=v(v_icm)+0.5*v(slow)
-rservo_p servo_p ip 1e8
-rservo_n servo_n in 1e8
+* DC state
+* Every node that only a transient would settle (the floating OTA inputs, the
+* CMFB control nodes, the bootstrap capacitors) is tied to its settled level
+* through 1 GH, which is a short at DC and 60 TOhm at 10 kHz. Weak resistive
+* keepers left Newton without a solution once mismatch was drawn, and ngspice
+* then fell back to a transient operating point with the outputs at the rails.
+* The input servo sets the inputs to v_icm and nulls the differential output,
+* so it takes up the sample's offset.
+bservo_p servo_p 0 v=v(v_icm)-0.5*(v(load_p)-v(load_n))
+bservo_n servo_n 0 v=v(v_icm)+0.5*(v(load_p)-v(load_n))
+lservo_p servo_p ip 1g
+lservo_n servo_n in 1g
 
-* CMFB refresh state for the operating point, as in the block transient
-bkeep1 0 xota.ctrl1 i={(0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)-v(xota.ctrl1))/1e7}
-bkeep2 0 xota.ctrl2 i={(0.5*(v(load_p)+v(load_n))-v(v_cm)+v(ib)-v(xota.ctrl2))/1e7}
-* A bootstrap capacitor holds vdd only after a transient. These keepers give
-* it that charge at the operating point; above 100 kHz they carry nothing.
-bboot_7p 0 xsc.xs7_p.top i={(v(xsc.xs7_p.bot)+vdd-v(xsc.xs7_p.top))/1e7}
-bboot_7n 0 xsc.xs7_n.top i={(v(xsc.xs7_n.bot)+vdd-v(xsc.xs7_n.top))/1e7}
-bboot_2 0 xsc.xs2.top i={(v(xsc.xs2.bot)+vdd-v(xsc.xs2.top))/1e7}
-bboot_1p 0 xsc.xs1_p.top i={(v(xsc.xs1_p.bot)+vdd-v(xsc.xs1_p.top))/1e7}
-bboot_1n 0 xsc.xs1_n.top i={(v(xsc.xs1_n.bot)+vdd-v(xsc.xs1_n.top))/1e7}
-.nodeset v(load_p)=0.52 v(load_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36 v(ip)=0.35 v(in)=0.35
+* CMFB at its refreshed state
+bkeep1 keep1 0 v=0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)
+lkeep1 keep1 xota.ctrl1 1g
+bkeep2 keep2 0 v=0.5*(v(load_p)+v(load_n))-v(v_cm)+v(ib)
+lkeep2 keep2 xota.ctrl2 1g
+
+* bootstrap capacitors charged to vdd
+bboot_7p boot_7p 0 v=v(xsc.xs7_p.bot)+vdd
+lboot_7p boot_7p xsc.xs7_p.top 1g
+bboot_7n boot_7n 0 v=v(xsc.xs7_n.bot)+vdd
+lboot_7n boot_7n xsc.xs7_n.top 1g
+bboot_2 boot_2 0 v=v(xsc.xs2.bot)+vdd
+lboot_2 boot_2 xsc.xs2.top 1g
+bboot_1p boot_1p 0 v=v(xsc.xs1_p.bot)+vdd
+lboot_1p boot_1p xsc.xs1_p.top 1g
+bboot_1n boot_1n 0 v=v(xsc.xs1_n.bot)+vdd
+lboot_1n boot_1n xsc.xs1_n.top 1g
+
+* bootstrapped gates
+* The gate loop of a bootstrapped switch has two DC solutions, and with four
+* switches on Newton often settled on neither. Each gate is tied to its level
+* in the held state, vdd above terminal a when on and ground when off.
+bgate_7p gate_7p 0 v=v(xsc.cfo_p)+vdd
+lgate_7p gate_7p xsc.xs7_p.gate 1g
+bgate_7n gate_7n 0 v=v(xsc.cfo_n)+vdd
+lgate_7n gate_7n xsc.xs7_n.gate 1g
+bgate_1p gate_1p 0 v={state1}*(v(buf)+vdd)
+lgate_1p gate_1p xsc.xs1_p.gate 1g
+bgate_1n gate_1n 0 v={state1}*(v(v_refi)+vdd)
+lgate_1n gate_1n xsc.xs1_n.gate 1g
+bgate_2 gate_2 0 v={state2}*(v(xsc.csi_n)+vdd)
+lgate_2 gate_2 xsc.xs2.gate 1g
+.nodeset v(load_p)=0.52 v(load_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
 
 .control
-set worst=999
+set worst = 999
+set measured = 1
 set names = ( phi1 phi2 hold )
 foreach index 1 2 3
   set state = $names[$index]
@@ -88,38 +121,51 @@ foreach index 1 2 3
     alterparam state1=0
     alterparam state2=0
   end
+
+  * voltage injection
   alterparam vac=1
   alterparam iac=0
   reset
   ac dec 40 10k 3g
+  let tv = -(v(drive_p)-v(drive_n))/(v(load_p)-v(load_n))
+  set vplot = $curplot
 
-  let tv=-(v(drive_p)-v(drive_n))/(v(load_p)-v(load_n))
-  set vplot=$curplot
+  * current injection
   alterparam vac=0
   alterparam iac=1
   reset
   ac dec 40 10k 3g
-  let iret=i(vinj_p)-i(vinj_n)
-  let ti=-iret/(iret+2)
-  let tvv={$vplot}.tv
-  let t=(tvv*ti-1)/(tvv+ti+2)
-  let tdb=db(t)
-  let tph=180/pi*cph(t)
-  meas ac ugf when tdb=0
-  meas ac phu find tph when tdb=0
-  meas ac dcgain find tdb at=100k
-  if dcgain < 0
-    echo "pm_{$state}_deg = fail (no unity crossing)"
-  end
-  let pm=180+phu
-  let ugf_mhz=ugf/1e6
-  echo "pm_{$state}_deg = $&pm"
-  echo "ugf_{$state}_mhz = $&ugf_mhz"
-  echo "loop_gain_{$state}_db = $&dcgain"
-  if $&pm < $worst
-    set worst=$&pm
+  let iret = i(vinj_p)-i(vinj_n)
+  let ti = -iret/(iret+2)
+  let tvv = {$vplot}.tv
+  let t = (tvv*ti-1)/(tvv+ti+2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+
+  * A measure is called only where its crossing exists.
+  let first = tdb[0]
+  let last = tdb[length(tdb)-1]
+  echo "loop_gain_{$state}_db = $&first"
+  if first > 0 and last < 0
+    meas ac ugf when tdb=0
+    meas ac phu find tph when tdb=0
+    let pm = 180+phu
+    let ugf_mhz = ugf/1e6
+    echo "pm_{$state}_deg = $&pm"
+    echo "ugf_{$state}_mhz = $&ugf_mhz"
+    if pm < $worst
+      set worst = $&pm
+    end
+  else
+    echo "pm_{$state} not measured, the loop gain does not cross 0 dB"
+    set measured = 0
   end
 end
-echo "pm_deg = $worst"
+
+if $measured = 1
+  echo "pm_deg = $worst"
+else
+  echo "pm_deg not measured"
+end
 .endc
 .end

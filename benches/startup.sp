@@ -12,16 +12,12 @@ save v(out_sci) v(out_cal_p) v(out_cal_n)
 let tclk = 19.27e-9
 let t90 = 0.9e-6
 
-* start-up from zero
-tran 1n 4.5u
-let cm = (v(out_cal_p)+v(out_cal_n))/2
-
 * settled values: from the operating point with the supply steady, after the
 * bypass has opened (second review, case 1)
 alterparam ramp = 0
 alterparam trstn = 19.27e-9
 reset
-tran 1n 1.3u
+tran 1n 1.32u
 let cm = (v(out_cal_p)+v(out_cal_n))/2
 let tb = 3.5*tclk+(48+7.5)*tclk
 let tc = 3.5*tclk+(48+16.25)*tclk
@@ -30,9 +26,15 @@ meas tran settled_cm_v find cm at=$&tc
 set settled_base = $&settled_base_v
 set settled_cm = $&settled_cm_v
 
+* start-up from zero
+alterparam ramp = 1
+alterparam trstn = 0.9e-6
+reset
+tran 1n 4.5u
+let cm = (v(out_cal_p)+v(out_cal_n))/2
+
 * baseline in hold-off and common mode at the end of each crossing after the ramp
 * Period 0 starts on the third clock edge at least 1 ns after rst_n.
-setplot tran1
 let first = ceil((t90+1e-9)/tclk-0.5)
 let tzero = (first+2.5)*tclk
 let base_tol = 0.01*0.25

@@ -1,14 +1,16 @@
 """Weighting function of the calibration channel from the impulses of one long run.
 
 The weighting deck puts one small impulse in each crossing after an empty
-reference crossing. We find each impulse in the saved detector current, read the
-calibration output at the end of its crossing, and hand the outputs less the
-reference to ottava's weighting code. enc.py reads its own run with the same code.
+reference crossing. We find each impulse in the saved detector current and read
+its crossing twice: the calibration output at the end, and the sum of the
+integrator input over the eight PHI1 samples. The readings less the reference go
+to ottava's weighting code. enc.py reads its own run with the same code.
 """
 
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ottava import cli, raw  # noqa: E402
+from ottava import raw, weighting  # noqa: E402
 from ottava.figures import print_figure  # noqa: E402
 
 PERIOD = 19.27e-9
@@ -26,31 +28,57 @@ READ = 16.25 * PERIOD
 CHARGE = 4e-15
 REFERENCE = 2
 FIRST = 3
+CS_OVER_CF = 0.25
 
 
 class BenchError(Exception):
     pass
 
 
-def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
-    """Delays (s from the start of their crossing), outputs (V) and the reference output.
+@dataclass
+class Crossings:
+    delays: np.ndarray
+    output: np.ndarray
+    output_reference: float
+    sampled: np.ndarray
+    sampled_reference: float
+    charge: float
 
-    Every crossing from first to the last one read must hold exactly one impulse of
-    the given charge within 5 %, and the reference crossing none.
+
+def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
+    """Impulse delays (s from the start of their crossing) and two readings of each crossing.
+
+    The output is the calibration output at the end of the crossing. The sampled
+    reading is Cs/Cf times the sum of buf - v_refi at the eight ends of PHI1, the
+    output of an ideal integrator. Every crossing from first to the last one read
+    must hold exactly one impulse of the given charge within 5 %, and the
+    reference crossing none.
     """
-    vectors = raw.read_vectors(path, ["time", "v(out_cal_p)", "v(out_cal_n)", "i(vq)"])
+    vectors = raw.read_vectors(path, ["time", "v(out_cal_p)", "v(out_cal_n)", "i(vq)",
+                                      "v(xfe.buf)", "v(xfe.v_refi)", "v(xfe.phi1)"])
     time = vectors["time"]
     output = vectors["v(out_cal_p)"] - vectors["v(out_cal_n)"]
     current = np.abs(vectors["i(vq)"])
+    integrator_input = vectors["v(xfe.buf)"] - vectors["v(xfe.v_refi)"]
+    phi1 = vectors["v(xfe.phi1)"]
     if np.any(np.diff(time) <= 0):
         raise BenchError(f"{path}: the time axis does not rise")
 
     last = int(np.floor((time[-1] - START - READ) / CROSSING + 1e-9))
     if last < first:
         raise BenchError(f"{path}: the run ends at {time[-1]:.4g} s, before the first impulse is read")
+    half = 0.5 * np.max(phi1)
+    falls = np.nonzero((phi1[:-1] >= half) & (phi1[1:] < half))[0]
+    fall_times = time[falls] + (half - phi1[falls]) / (phi1[falls + 1] - phi1[falls]) * (
+        time[falls + 1] - time[falls])
 
     def read(crossing):
-        return float(np.interp(START + crossing * CROSSING + READ, time, output))
+        begin = START + crossing * CROSSING
+        ends = fall_times[(fall_times > begin + 7.5 * PERIOD) & (fall_times < begin + 16 * PERIOD)]
+        if len(ends) != 8:
+            raise BenchError(f"{path}: crossing {crossing} has {len(ends)} ends of PHI1, not 8")
+        sampled = CS_OVER_CF * float(np.sum(np.interp(ends, time, integrator_input)))
+        return float(np.interp(begin + READ, time, output)), sampled
 
     def impulse(crossing):
         begin = START + crossing * CROSSING
@@ -63,10 +91,10 @@ def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
     _, _, _, moved = impulse(reference)
     if moved > 0.01 * charge:
         raise BenchError(f"{path}: the reference crossing {reference} holds {moved:.3g} C")
-    baseline = read(reference)
+    output_reference, sampled_reference = read(reference)
 
     # Impulses
-    delays, outputs, charges = [], [], []
+    delays, outputs, sampled, charges = [], [], [], []
     for crossing in range(first, last + 1):
         begin, pulse_time, pulse_current, moved = impulse(crossing)
         if abs(moved / charge - 1) > 0.05:
@@ -81,31 +109,65 @@ def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
         fraction = (level - pulse_current[low]) / (pulse_current[high] - pulse_current[low])
         edge = pulse_time[low] + fraction * (pulse_time[high] - pulse_time[low])
         delays.append(edge - 0.05e-9 - begin)
-        outputs.append(read(crossing))
+        reading = read(crossing)
+        outputs.append(reading[0])
+        sampled.append(reading[1])
         charges.append(moved)
-    return np.array(delays), np.array(outputs), baseline, float(np.mean(charges))
+    return Crossings(np.array(delays), np.array(outputs), output_reference, np.array(sampled),
+                     sampled_reference, float(np.mean(charges)))
 
 
-def write_points(path, delays, outputs):
+def write_points(path, crossings):
     with open(path, "w") as handle:
-        handle.write("delay,output\n")
-        for delay, output in zip(delays, outputs):
-            handle.write(f"{delay:.6e},{output:.9e}\n")
+        handle.write("delay,output,sampled\n")
+        for row in zip(crossings.delays, crossings.output, crossings.sampled):
+            handle.write("{:.6e},{:.9e},{:.9e}\n".format(*row))
 
 
-def plot(path, weighting_csv, period=PERIOD):
+def write_shape(path, shape):
+    with open(path, "w") as handle:
+        handle.write("time,weight\n")
+        for value, weight in zip(shape.time, shape.weight):
+            handle.write(f"{value:.9e},{weight:.9e}\n")
+
+
+def report(prefix, delays, readings, reference, charge, rise_min):
+    """Measure, print and return one weighting function, or None if ottava refuses it."""
+    try:
+        shape = weighting.measure(delays, readings, charge, reference, PERIOD)
+    except weighting.WeightingError as error:
+        print(f"error: {prefix or 'output'} weighting function: {error}", file=sys.stderr)
+        return None, False
+    triangular = weighting.is_quasi_triangular(shape, rise_min=rise_min)
+    print_figure(f"{prefix}peak_time_ns", shape.peak_time * 1e9)
+    print_figure(f"{prefix}peak_periods", shape.peak_time / PERIOD)
+    print_figure(f"{prefix}peak_v_per_c", shape.peak_value)
+    print_figure(f"{prefix}rise_periods", shape.rise_periods)
+    print_figure(f"{prefix}fall_periods", shape.fall_periods)
+    print_figure(f"{prefix}rising_slope_per_s", shape.rising_slope)
+    print_figure(f"{prefix}falling_slope_per_s", shape.falling_slope)
+    print_figure(f"{prefix}quasi_triangular", 1 if triangular else 0)
+    if not triangular:
+        print(f"error: the {prefix or 'output'} weighting function is not quasi-triangular "
+              f"(rise {shape.rise_periods:.2f} periods against at least {rise_min})", file=sys.stderr)
+    return shape, triangular
+
+
+def plot(path, shapes, period=PERIOD):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    columns = cli.load_columns(weighting_csv, ["time", "weight"])
     figure, axes = plt.subplots(figsize=(4.5, 2.6), dpi=100)
-    axes.plot(columns["time"] / period, columns["weight"], "o-", markersize=3, linewidth=1)
-    axes.set_xlabel("impulse arrival (clock periods from the start of the crossing)")
+    for label, shape in shapes.items():
+        axes.plot(shape.time / period, shape.weight, "o-", markersize=3, linewidth=1, label=label)
+    axes.set_xlabel("impulse arrival (clock periods into the crossing)")
     axes.set_ylabel("weight")
     axes.set_xlim(0, 16)
     axes.set_xticks(range(0, 17, 2))
     axes.grid(True, linewidth=0.4)
+    if len(shapes) > 1:
+        axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -133,28 +195,37 @@ def main(argv=None):
     folder = Path(folder)
     rawfile = folder / "weighting.raw"
     try:
-        delays, outputs, baseline, charge = crossing_outputs(rawfile)
+        crossings = crossing_outputs(rawfile)
     except (BenchError, raw.RawFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    points = folder / "weighting_points.csv"
-    shape = folder / "weighting.csv"
-    write_points(points, delays, outputs)
-    print_figure("impulses", len(delays))
-    print_figure("crossings", len(delays) + FIRST)
+    write_points(folder / "weighting_points.csv", crossings)
+    print_figure("impulses", len(crossings.delays))
+    print_figure("crossings", len(crossings.delays) + FIRST)
     minutes = run_minutes(folder, rawfile)
     if minutes is not None:
         print_figure("run_minutes", minutes)
-        print_figure("minutes_per_crossing", minutes / (len(delays) + FIRST))
-    print_figure("baseline_v", baseline)
+        print_figure("minutes_per_crossing", minutes / (len(crossings.delays) + FIRST))
+    print_figure("baseline_v", crossings.output_reference)
 
-    status = cli.main(["weighting", str(points), "--charge", f"{charge:.6e}",
-                       "--baseline", f"{baseline:.9e}", "--period", f"{PERIOD:.6e}",
-                       "--rise-min", str(arguments.rise_min), "--write", str(shape), "--check"])
-    if status == 0 and arguments.plot:
-        plot(arguments.plot, shape)
-    return status
+    # The ideal sum at the integrator input first, so that it prints even when
+    # the output's baseline wanders.
+    shapes = {}
+    passed = True
+    for prefix, readings, reference, name in (
+            ("sampled_", crossings.sampled, crossings.sampled_reference, "integrator input, ideal sum"),
+            ("", crossings.output, crossings.output_reference, "calibration output")):
+        shape, triangular = report(prefix, crossings.delays, readings, reference, crossings.charge,
+                                   arguments.rise_min)
+        passed = passed and triangular
+        if shape is not None:
+            shapes[name] = shape
+            write_shape(folder / f"weighting{'_' + prefix.rstrip('_') if prefix else ''}.csv", shape)
+
+    if arguments.plot and shapes:
+        plot(arguments.plot, shapes)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

@@ -56,8 +56,8 @@ iw44 q 0 pulse(0 0.8u {tzero+704*tclk+298.7n} 0.1n 0.1n 4.9n {1000*tclk})
 set filetype=binary
 * the run time is the rawfile's age against this mark
 shell touch weighting.start
-save v(out_cal_p) v(out_cal_n) i(vq)
+save v(out_cal_p) v(out_cal_n) i(vq) v(xfe.buf) v(xfe.v_refi) v(xfe.phi1)
 run
-write weighting.raw v(out_cal_p) v(out_cal_n) i(vq)
+write weighting.raw v(out_cal_p) v(out_cal_n) i(vq) v(xfe.buf) v(xfe.v_refi) v(xfe.phi1)
 .endc
 .end

@@ -7,15 +7,15 @@
 
 * bias
 xmbias ib ib vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ 10 uA diode, unit of every PMOS mirror
-xmtail tail ib vdd vdd sg13_lv_pmos w=102u l=0.5u ng=17 as=34.7p ad=34.7p ps=216u pd=216u $ 170 uA, wide for 0.1 V of headroom at ss_cold; one finger over 16 makes up its low drain voltage
+xmtail tail ib vdd vdd sg13_lv_pmos w=96u l=0.5u ng=16 as=32.6p ad=32.6p ps=204u pd=204u $ 160 uA, the sum of the first-stage loads, so that the first-stage output sits on vx
 xmref1 vbn1 ib vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ 10 uA into the load replica
 xmrefd1 vbn1 vbn1 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first-stage load at 1/8 scale
 xmref2 vx ib vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ 10 uA into the second-stage replica
 xmrefd2 vx vx vss vss sg13_lv_nmos w=3.6u l=0.5u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u $ one finger of mdrv, sets the first-stage output level
 
 * first stage
-xmin_p x_p ip tail tail sg13_lv_pmos w=60u l=0.5u ng=15 as=20.4p ad=20.4p ps=130u pd=130u $ 80 uA near weak inversion for gm; body on source for headroom
-xmin_n x_n in tail tail sg13_lv_pmos w=60u l=0.5u ng=15 as=20.4p ad=20.4p ps=130u pd=130u $ matches min_p
+xmin_p x_p ip tail tail sg13_lv_pmos w=120u l=0.25u ng=15 as=40.8p ad=40.8p ps=250u pd=250u $ 80 uA in weak inversion, body on source; short and wide for a low Vsg and tail headroom
+xmin_n x_n in tail tail sg13_lv_pmos w=120u l=0.25u ng=15 as=40.8p ad=40.8p ps=250u pd=250u $ matches min_p
 xmload_p x_p vbn1 vss vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u $ fixed half of the 80 uA load, long for gain
 xmload_n x_n vbn1 vss vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u $ fixed half of the 80 uA load
 xmcm1_p x_p ctrl1 vss vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u $ CMFB half of the load
@@ -30,8 +30,8 @@ xmcm2_n on ctrl2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20 as=40.8p ad=40.8p ps=2
 * Miller compensation
 xrz_p x_p zc_p vss rppd w=1u l=2.9u b=0 $ zero beyond the second pole
 xrz_n x_n zc_n vss rppd w=1u l=2.9u b=0
-xcc_p zc_p op cap_cmim w=26u l=26u $ sets the unity-gain frequency with gm of the pair
-xcc_n zc_n on cap_cmim w=26u l=26u
+xcc_p zc_p op cap_cmim w=29.5u l=29.5u $ 1.3 pF, sets the unity-gain frequency with gm of the pair
+xcc_n zc_n on cap_cmim w=29.5u l=29.5u
 
 * local clock complements
 xminv_phi1_n phi1_b phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -40,12 +40,16 @@ xminv_phi2_n phi2_b phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 xminv_phi2_p phi2_b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * first-stage CMFB
+* Outside IRST the inputs float, so Cf carries the output common mode onto
+* them, and at ss_cold a rising input common mode starves the tail. Both sense
+* capacitor pairs are large against the CMFB gates so that this loop stays well
+* under unity gain while the refresh is idle.
 * All four nodes sit at 0.35 to 0.55 V, where a long NMOS conducts at ss_cold;
 * its charge only moves the common mode.
-xcs1_p ctrl1 x_p cap_cmim w=5u l=5u $ 38 fF sense, small against the first-stage node
-xcs1_n ctrl1 x_n cap_cmim w=5u l=5u
-xcr1_p ra1_p rb1_p cap_cmim w=3.6u l=3.6u $ 20 fF refresh
-xcr1_n ra1_n rb1_n cap_cmim w=3.6u l=3.6u
+xcs1_p ctrl1 x_p cap_cmim w=12u l=12u $ 216 fF sense
+xcs1_n ctrl1 x_n cap_cmim w=12u l=12u
+xcr1_p ra1_p rb1_p cap_cmim w=5u l=5u $ 38 fF refresh, 15 % of the sense a period
+xcr1_n ra1_n rb1_n cap_cmim w=5u l=5u
 xms1a_p ra1_p phi1 vx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel, 10 kOhm at ss_cold
 xms1b_p rb1_p phi1 vbn1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms1c_p ra1_p phi2 x_p vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,10 +63,10 @@ xms1d_n rb1_n phi2 ctrl1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=
 * The outputs swing 0.30 to 0.74 V and ib sits near 0.55 to 0.85 V, so each
 * switch is a long NMOS beside a short PMOS; the long NMOS covers the band
 * where the PMOS does not conduct at ss_cold.
-xcs2_p ctrl2 op cap_cmim w=8u l=8u $ 98 fF sense against about 300 fF of mcm2 gates
-xcs2_n ctrl2 on cap_cmim w=7u l=7u
-xcr2_p ra2_p rb2_p cap_cmim w=5u l=5u $ 38 fF refresh
-xcr2_n ra2_n rb2_n cap_cmim w=5u l=5u
+xcs2_p ctrl2 op cap_cmim w=14u l=14u $ 294 fF sense
+xcs2_n ctrl2 on cap_cmim w=14u l=14u
+xcr2_p ra2_p rb2_p cap_cmim w=7u l=7u $ 74 fF refresh, 20 % of the sense a period
+xcr2_n ra2_n rb2_n cap_cmim w=7u l=7u
 xms2an_p ra2_p phi1 v_cm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long NMOS
 xms2ap_p ra2_p phi1_b v_cm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS for the top of the range
 xms2bn_p rb2_p phi1 ib vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

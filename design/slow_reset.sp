@@ -6,7 +6,7 @@
 xsw inp g out vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * science switch: hard reset of 72 pF, 0.1 % in two periods from saturation at ss_cold
-xsci inp gs out vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.1p ad=4.1p ps=28u pd=28u
+xsci inp gs out vss sg13_lv_nmos w=40u l=0.13u ng=8 as=8.2p ad=8.2p ps=56u pd=56u
 xgs1 gs_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgs2 gs_b mode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgs3 gs_b rst gsn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed before any design work (the design review of the plan) and
+again by a second reading of the plan and the specification. Each case below names
+the run that covers it. A case marked pending is on ``signoff/pending`` or waits
+for a bench that is not built yet. Figures come from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Release from vdd in 0.2 C_h steps makes a trapezoid weighting function
+     - serious
+     - C_h set to a replica level, then stepped about 50 mV a period (C_sr/C_h 0.055, see the note on release steps)
+     - release bench (2.2 to 133 kOhm over periods 2 to 6, tt); weighting and enc benches, pending at the other corners
+   * - 2
+     - Transmission gates have a dead band at ss_cold
+     - serious
+     - NMOS switches at 0.35 V or lower; bootstrapped switches on mid-rail nodes of the integrator
+     - switch_ron_int bench (tt, ss_cold, ff_hot); inl_cal at ss_cold pending
+   * - 3
+     - Shorting Cf puts the OTA input common mode at 0.52 V
+     - serious
+     - IRST puts Cf's input plates at v_icm and its output plates at v_cm
+     - function at tt; pm_ota and function at ss_cold pending
+   * - 4
+     - Filtered v_rst needs 20 us to settle
+     - serious
+     - Bypass switches across both reference filters for two crossings after rst_n
+     - startup bench (pending until met at every corner)
+   * - 5
+     - 18 pC drops inp below 0 V in science mode
+     - serious
+     - Push branch in science mode that sources over 2 mA
+     - inl_sci bench prints the lowest inp
+   * - 6
+     - out_sci sampled on the edge that starts RST
+     - serious
+     - The bench's SAR model samples out_sci in the middle of period 15
+     - inl_sci, baseline_sci
+   * - 7
+     - Zero-delay cell models show no non-overlap gap
+     - serious
+     - Channel benches simulate the sequencer as the kit's standard-cell SPICE
+     - function prints gap_ns (0.99 ns at tt); seq_bench with the flow's delays pending
+   * - 8
+     - Noise budget left out folding devices, followers and v_ls
+     - serious
+     - Budget at ss_hot; v_ls filtered like v_rst; C1 4 pF; .noise at buf minus v_refi
+     - enc bench
+   * - 9
+     - CI time of about 500 crossings never measured
+     - serious
+     - One crossing measured (about 55 s at tt, function deck); sweeps sized from it
+     - README, CI time
+   * - 10
+     - Closed-loop time constant formula dropped terms
+     - minor
+     - Loss is linear and a gain term of the model
+     - function; model pending
+   * - 11
+     - Integrator cannot settle to 0.1 % in half a period
+     - minor
+     - Settling kept linear and carried by the model
+     - function; model pending
+   * - 12
+     - Mode pin acting at once strands charge
+     - minor
+     - Sequencer latches mode in period 0; science capacitor parked in calibration
+     - seq_bench (mode run); the mode-change channel run pending
+   * - 13
+     - Mode switch sized for 72 pF
+     - minor
+     - Sized for 17 Ohm against the 18.6 pF series capacitance (160 um)
+     - pm_csa_sci
+   * - 14
+     - 60 dB of gain leaves 0.27 % INL
+     - minor
+     - 70 dB with a regulated output cascode (see the note on gain)
+     - inl_cal
+   * - 15
+     - Science reset switch saturates at ss_cold
+     - minor
+     - 20 um science switch, sized by its saturation current
+     - baseline_sci at ss_cold pending
+   * - 16
+     - CSA margin at 2 to 6 kOhm and OTA in IRST unmeasured
+     - minor
+     - pm benches sweep the release switch from hard reset to open; pm_ota reports each loop state
+     - pm_csa_cal, pm_csa_sci, pm_ota
+   * - 17
+     - Cs input plates to one reference move the OTA input common mode
+     - minor
+     - The input plates of the two Cs are shorted together in PHI2
+     - function
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Start-up measured against the end of a short run
+     - serious
+     - Settled values come from a second run from the operating point with the supply steady; rst_n rises at 90 % of the supply
+     - startup bench
+   * - 2
+     - No rule lines period 0 up with the crossing
+     - serious
+     - Period 0 starts on the third rising clock edge at least 1 ns after rst_n rises, and the ``frame`` output marks it
+     - seq_bench checks the rule; channel benches time the charge from it
+   * - 3
+     - Science capacitor cannot be parked at v_rst
+     - serious
+     - Output plate stays on the output; in calibration a small NMOS ties the input plate to the output
+     - pm_csa_cal (the parked plate loads the loop); mode-change run pending
+   * - 4
+     - Release ends near 10 kOhm, so the rise lasts one period
+     - serious
+     - Start at the replica level without the extra 0.1 V and take 50 mV steps
+     - release bench; the weighting bench checks the shape
+   * - 5
+     - IRST leaves the OTA driving against the v_cm switches
+     - serious
+     - Cf's output plates are cut off from the OTA outputs during IRST and tied to v_cm
+     - int_block with 2 mV of offset (-3.4 mV left after reset, tt); pm_ota measures the real loop states
+
+Changes since the plan
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Reason
+     - Covered by
+   * - Regulated output cascode in the charge amplifier
+     - Fold sinks at 0.2 V give 45 to 53 dB
+     - open-loop gain run; inl_cal
+   * - 29 pF switched onto the output in science mode
+     - The push branch raises the science crossover to 73 MHz
+     - pm_csa_sci over corners
+   * - C_h waits at vdd through hold-off
+     - The replica cannot charge C_h up within RST
+     - release bench
+   * - The integrator's outputs are the OTA's outputs
+     - Case 5 of the second review cuts Cf off, not the outputs
+     - int_block, function
