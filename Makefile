@@ -3,7 +3,7 @@
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all setup test signoff pending sim release-bench clean
+.PHONY: all setup test signoff pending sim release-bench weighting enc clean
 
 all: sequencer
 
@@ -37,6 +37,18 @@ sim: sequencer
 release-bench:
 	mkdir -p build/release && cp .spiceinit build/release/
 	cd build/release && ngspice -b ../../benches/release.sp
+
+# weighting function at tt: two decks of 24 crossings side by side, about 15 minutes each
+weighting: sequencer
+	mkdir -p build/weighting && cp .spiceinit build/weighting/
+	rm -f build/weighting/weighting_*.raw build/weighting/weighting_*.start
+	cd build/weighting && { ngspice -b ../../benches/weighting_1.sp > run_1.log 2>&1 & \
+		ngspice -b ../../benches/weighting_2.sp > run_2.log 2>&1; wait; }
+	$(PYTHON) benches/weighting.py --folder build/weighting --plot build/weighting/weighting.png
+
+# ENC estimate at tt by hand, about 10 minutes
+enc: sequencer
+	$(PYTHON) benches/enc.py
 
 clean:
 	rm -rf build

@@ -20,7 +20,8 @@ let t3 = tzero+64.25*tclk
 meas tran before_v find diff at=$&t1
 meas tran full_v find diff at=$&t2
 meas tran after_v find diff at=$&t3
-let residual_pct = 100*(after_v-before_v)/(full_v-before_v)
-print residual_pct
+let residual_signed_pct = 100*(after_v-before_v)/(full_v-before_v)
+let residual_pct = abs(residual_signed_pct)
+print residual_signed_pct residual_pct
 .endc
 .end

@@ -1,9 +1,7 @@
 Channel baseline after a full-scale science charge
 
 .include channel_common.sp
-* Gear integration: with the default trapezoidal rule the run stops near 2 us with a timestep
-* too small on vdd, and its outputs before that are tens of mV off. Tolerances stay as set.
-.options method=gear
+.param sar_clock=1
 vmode mode_s 0 {vdd}
 
 * 18 pC early in period 7 of crossing 3; crossings 2 and 4 are empty

@@ -12,13 +12,17 @@
 * Period 0 of crossing 0 starts on the third rising clock edge after rst_n rises.
 .param trstn={tclk}
 .param tzero={3.5*tclk}
-.options reltol=1e-3 num_threads=1 rshunt=1e12
+* Gear with KLU carries long runs through the sequencer's edges, where the
+* trapezoidal rule stops with a timestep too small on vdd.
+.options method=gear klu reltol=1e-3 num_threads=1 rshunt=1e12
 
 * supply through its bond wire resistance; the start-up bench ramps it
 .param ramp=0
 vsupply vdd_s 0 {vdd}
 vramp vdd_r vdd_s pwl(0 {-ramp*vdd} 1u 0)
 rsupply vdd_r vdd 0.2
+* on-chip decoupling of the supply, estimated
+cdecouple vdd 0 100p
 
 * bias current with its source's output resistance
 ibias vdd ibias 10u
@@ -36,11 +40,14 @@ cdet inp 0 20p
 
 * the later SAR's 1 pF on each output; out_sci tracks through a kit switch in the
 * first half of period 15 and is held from its middle
+* Calibration decks keep that switch closed (sar_clock=0): its kick in period 15
+* stops long runs at ss_cold with a timestep too small, and they read out_cal.
+.param sar_clock=0
 xcp out_cal_p 0 cap_cmim w=25.6u l=25.6u
 xcn out_cal_n 0 cap_cmim w=25.6u l=25.6u
 xsars out_sci sar sci_s 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xcs sci_s 0 cap_cmim w=25.6u l=25.6u
-vsar sar_s 0 pulse(0 {vdd} {tzero+15*tclk} 0.2n 0.2n {0.5*tclk-0.4n} {16*tclk})
+vsar sar_s 0 pulse({vdd*(1-sar_clock)} {vdd} {tzero+15*tclk} 0.2n 0.2n {0.5*tclk-0.4n} {16*tclk})
 rsar sar_s sar 50
 
 xfe inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias vdd 0 frontend

@@ -2,8 +2,9 @@
 
 A short weighting run gives the weighting function and the chain gain, a .noise
 run and an AC run at the integrating operating point give the noise at the
-integrator input and its transfer from the detector, and ottava.enc integrates
-the one against the other and adds the sampled kT/C terms.
+integrator input and its transfer from the detector. ottava.enc integrates the
+one against the other over the CSA's band and adds the sampled kT/C terms; the
+noise above that band enters as eight samples through Cs/Cf.
 """
 
 import os
@@ -74,8 +75,7 @@ def weighting_deck(under_signoff, models):
     crossings = FIRST + len(DELAYS)
     lines = ["ENC bench: weighting function from 4 fC impulses", *models]
     lines += deck_body(BENCHES / "channel_common.sp", under_signoff)
-    # Trapezoidal integration stops on timestep too small at ss_cold; gear does not.
-    lines += [".options method=gear", "vmode mode_s 0 0", "",
+    lines += ["vmode mode_s 0 0", "",
               "* one impulse a crossing after the empty reference crossing",
               "vq inp q 0"]
     for index, delay in enumerate(DELAYS):

@@ -1,9 +1,7 @@
 Channel science INL: charge sweep over consecutive crossings
 
 .include channel_common.sp
-* Gear integration: with the default trapezoidal rule the run stops near 2 us with a timestep
-* too small on vdd, and its outputs before that are tens of mV off. Tolerances stay as set.
-.options method=gear
+.param sar_clock=1
 vmode mode_s 0 {vdd}
 
 * charges of 18 pC times the fraction, early in period 7 of crossings 3 to 8

@@ -48,7 +48,7 @@ rirst irst_src irst 50
 
 * integrator with the loop cut at the OTA outputs
 xsc buf v_refi v_icm v_cm phi1 phi2 irst load_p load_n ip in vdd vss int_sc
-xota ip in drive_p drive_n phi1 phi2 v_cm ib vdd vss int_ota
+xota ip in drive_p drive_n phi1 phi2 irst v_cm ib vdd vss int_ota
 vinj_p drive_p load_p dc 0 ac {vac}
 vinj_n drive_n load_n dc 0 ac {vac} 180
 iinj_p 0 load_p dc 0 ac {iac}

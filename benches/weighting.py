@@ -1,6 +1,6 @@
 """Weighting function of the calibration channel from the impulses of one long run.
 
-The weighting deck puts one small impulse in each crossing after an empty
+The two weighting decks put one small impulse in each crossing after an empty
 reference crossing. We find each impulse in the saved detector current and read
 its crossing twice: the calibration output at the end, and the sum of the
 integrator input over the eight PHI1 samples. The readings less the reference go
@@ -9,13 +9,15 @@ to ottava's weighting code. enc.py reads its own run with the same code.
 
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
 from ottava import raw, weighting  # noqa: E402
@@ -29,6 +31,7 @@ CHARGE = 4e-15
 REFERENCE = 2
 FIRST = 3
 CS_OVER_CF = 0.25
+DECKS = (1, 2)
 
 
 class BenchError(Exception):
@@ -173,16 +176,41 @@ def plot(path, shapes, period=PERIOD):
     plt.close(figure)
 
 
-def run_minutes(folder, rawfile):
-    mark = Path(folder) / "weighting.start"
+def run_minutes(folder, part):
+    mark = Path(folder) / f"weighting_{part}.start"
+    rawfile = Path(folder) / f"weighting_{part}.raw"
     if not mark.exists():
         return None
-    return (Path(rawfile).stat().st_mtime - mark.stat().st_mtime) / 60
+    return (rawfile.stat().st_mtime - mark.stat().st_mtime) / 60
+
+
+def impulses_in_deck(deck):
+    return sum(1 for line in Path(deck).read_text().splitlines() if re.match(r"^iw\d+\s", line))
+
+
+def read_parts(folder):
+    """Both decks' crossings, each less its own reference, as one set."""
+    parts = []
+    for part in DECKS:
+        expected = impulses_in_deck(BENCHES / f"weighting_{part}.sp")
+        crossings = crossing_outputs(folder / f"weighting_{part}.raw")
+        if len(crossings.delays) != expected:
+            raise BenchError(f"weighting_{part}.raw holds {len(crossings.delays)} impulses, but "
+                             f"the deck places {expected}; the run stopped early")
+        parts.append(crossings)
+    merged = Crossings(
+        delays=np.concatenate([part.delays for part in parts]),
+        output=np.concatenate([part.output - part.output_reference for part in parts]),
+        output_reference=0.0,
+        sampled=np.concatenate([part.sampled - part.sampled_reference for part in parts]),
+        sampled_reference=0.0,
+        charge=float(np.mean([part.charge for part in parts])))
+    return merged, parts
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/weighting.py")
-    parser.add_argument("--folder", help="run folder; default $SIGNOFF_DIR")
+    parser.add_argument("--folder", help="run folder of both decks; default $SIGNOFF_DIR")
     parser.add_argument("--plot", help="PNG of the weighting function")
     parser.add_argument("--rise-min", type=float, default=2.0,
                         help="least 10-90 %% rise in periods for a quasi-triangle")
@@ -193,30 +221,31 @@ def main(argv=None):
         print("error: give --folder or run under signoff", file=sys.stderr)
         return 2
     folder = Path(folder)
-    rawfile = folder / "weighting.raw"
     try:
-        crossings = crossing_outputs(rawfile)
-    except (BenchError, raw.RawFileError) as error:
+        crossings, parts = read_parts(folder)
+    except (BenchError, raw.RawFileError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
+    # Counts and time
     write_points(folder / "weighting_points.csv", crossings)
+    count = len(crossings.delays) + FIRST * len(DECKS)
     print_figure("impulses", len(crossings.delays))
-    print_figure("crossings", len(crossings.delays) + FIRST)
-    minutes = run_minutes(folder, rawfile)
-    if minutes is not None:
-        print_figure("run_minutes", minutes)
-        print_figure("minutes_per_crossing", minutes / (len(crossings.delays) + FIRST))
-    print_figure("baseline_v", crossings.output_reference)
+    print_figure("crossings", count)
+    minutes = [run_minutes(folder, part) for part in DECKS]
+    if None not in minutes:
+        print_figure("run_minutes", sum(minutes))
+        print_figure("minutes_per_crossing", sum(minutes) / count)
+    for part, reading in zip(DECKS, parts):
+        print_figure(f"baseline_{part}_v", reading.output_reference)
 
     # The ideal sum at the integrator input first, so that it prints even when
     # the output's baseline wanders.
     shapes = {}
     passed = True
-    for prefix, readings, reference, name in (
-            ("sampled_", crossings.sampled, crossings.sampled_reference, "integrator input, ideal sum"),
-            ("", crossings.output, crossings.output_reference, "calibration output")):
-        shape, triangular = report(prefix, crossings.delays, readings, reference, crossings.charge,
+    for prefix, readings, name in (("sampled_", crossings.sampled, "integrator input, ideal sum"),
+                                   ("", crossings.output, "calibration output")):
+        shape, triangular = report(prefix, crossings.delays, readings, 0.0, crossings.charge,
                                    arguments.rise_min)
         passed = passed and triangular
         if shape is not None:

@@ -14,13 +14,14 @@ xn5 pd ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 xpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * v_rst: 50 uA in five of the reset replica's resistors
-* The low source resistance charges the 20 pF within the bypass (0.13 us).
+* rppd moves 10 % with its corner where rhigh moves 25 %. The low source
+* resistance charges the 20 pF within the bypass (0.13 us).
 xp1 vr0 pd vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
-xr1a vr0 vss vss rhigh w=0.5u l=10u
-xr1b vr0 vss vss rhigh w=0.5u l=10u
-xr1c vr0 vss vss rhigh w=0.5u l=10u
-xr1d vr0 vss vss rhigh w=0.5u l=10u
-xr1e vr0 vss vss rhigh w=0.5u l=10u
+xr1a vr0 vss vss rppd w=1u l=133u
+xr1b vr0 vss vss rppd w=1u l=133u
+xr1c vr0 vss vss rppd w=1u l=133u
+xr1d vr0 vss vss rppd w=1u l=133u
+xr1e vr0 vss vss rppd w=1u l=133u
 * 2 MOhm and 20 pF, corner near 4 kHz
 xr2 vr0 v_rst vss rhigh w=0.5u l=676u
 xc2 v_rst vss cap_cmim w=115u l=115u
@@ -33,13 +34,14 @@ xr4 vl0 v_ls vss rhigh w=0.5u l=676u
 xc4 v_ls vss cap_cmim w=115u l=115u
 xb4 vl0 bypass v_ls vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* v_icm and v_cm: 20 uA each, decoupled against the integrator's switched capacitors
-* Their 10 pF settle in 0.2 us, well within the start-up time.
-xp3 v_icm pd vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xr5 v_icm vss vss rhigh w=2u l=23.4u
+* v_icm and v_cm: a divider of the supply, 29 % and 43 %, decoupled against the
+* integrator's switched capacitors
+* A fraction of the supply keeps the OTA's tail and its output swing in place at
+* 1.08 V, where a current in a resistor moves 25 % with the resistor corner.
+xr5 vdd v_cm vss rhigh w=1u l=11.9u
+xr6 v_cm v_icm vss rhigh w=1u l=3.0u
+xr7 v_icm vss vss rhigh w=1u l=6.1u
 xc5 v_icm vss cap_cmim w=82u l=82u
-xp4 v_cm pd vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xr6 v_cm vss vss rhigh w=2u l=35.3u
 xc6 v_cm vss cap_cmim w=82u l=82u
 
 * v_refi: the buffer's follower at 3/20 scale, gate on v_ls, so it tracks the baseline

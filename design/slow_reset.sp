@@ -19,8 +19,8 @@ xgs6 gs gs_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpr rep ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrep rep rep reps vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrr1 reps vss vss rhigh w=0.5u l=10u
-xrr2 reps vss vss rhigh w=0.5u l=10u
+xrr1 reps vss vss rppd w=1u l=133u
+xrr2 reps vss vss rppd w=1u l=133u
 
 * hard reset: gate to vdd, C_h to the replica
 xhv g rst_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -12,8 +12,11 @@ and the 72 standard cells switch on every clock edge. The switched-capacitor
 CMFB of the integrator has no DC path, which stalls the operating point.
 
 ## Fix
-The channel decks run with `reltol=1e-3`, the default trapezoidal method, a 1 ns
-print step with no step limit, and `rshunt=1e12`, which gives the floating nodes
-a path. Three crossings now take 2 minutes 44 seconds (same deck), and the
-operating point converges. The slower run printed no figure, so how far the
+The channel decks run with `reltol=1e-3`, a 1 ns print step with no step limit,
+and `rshunt=1e12`, which gives the floating nodes a path. Three crossings then
+took 2 minutes 44 seconds with the trapezoidal rule (same deck), and the
+operating point converges. Runs of ten crossings and more stopped with a
+timestep too small on vdd under the trapezoidal rule, so the shared bench now
+uses gear with the KLU solver, which carried the INL decks through at tt in
+7 minutes for eleven crossings. The slower run printed no figure, so how far the
 looser tolerance moves the figures is not yet measured.
