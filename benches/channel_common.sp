@@ -21,8 +21,9 @@
 vsupply vdd_s 0 {vdd}
 vramp vdd_r vdd_s pwl(0 {-ramp*vdd} 1u 0)
 rsupply vdd_r vdd 0.2
-* on-chip decoupling of the supply, estimated
-cdecouple vdd 0 100p
+* on-chip and package decoupling of the supply, estimated
+* With 100 pF, gear stopped with a timestep too small on vdd in some runs.
+cdecouple vdd 0 1n
 
 * bias current with its source's output resistance
 ibias vdd ibias 10u
