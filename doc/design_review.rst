@@ -22,27 +22,27 @@ First review
      - Release from vdd in 0.2 C_h steps makes a trapezoid weighting function
      - serious
      - C_h set to a replica level, then stepped about 50 mV a period (C_sr/C_h 0.055, see the note on release steps)
-     - release bench (2.2 to 133 kOhm over periods 2 to 6, tt); weighting and enc benches, pending at the other corners
+     - release bench (1.8 to 99 kOhm over periods 2 to 6, tt); weighting bench (rise 2.0 periods, fall 6.3, tt); enc at every corner (pending)
    * - 2
      - Transmission gates have a dead band at ss_cold
      - serious
      - NMOS switches at 0.35 V or lower; bootstrapped switches on mid-rail nodes of the integrator
-     - switch_ron_int bench (tt, ss_cold, ff_hot); inl_cal at ss_cold pending
+     - switch_ron_int bench (tt, ss_cold, ff_hot) and switch_ron bench (tt); inl_cal at ss_cold (pending)
    * - 3
      - Shorting Cf puts the OTA input common mode at 0.52 V
      - serious
      - IRST puts Cf's input plates at v_icm and its output plates at v_cm
-     - function at tt; pm_ota and function at ss_cold pending
+     - function and pm_ota (met at the five corners in hand runs; function at tt and pm_ota at tt with ten samples in sign-off)
    * - 4
      - Filtered v_rst needs 20 us to settle
      - serious
      - Bypass switches across both reference filters for two crossings after rst_n
-     - startup bench (pending until met at every corner)
+     - startup bench (0.68 us at ff_hot; 3.28 us at ss_cold and ss_hot, pending)
    * - 5
      - 18 pC drops inp below 0 V in science mode
      - serious
-     - Push branch in science mode that sources over 2 mA
-     - inl_sci bench prints the lowest inp
+     - Push branch in science mode that sources over 2 mA; not enough, since the detector delivers 3.6 mA
+     - inl_sci prints the lowest inp: -39 mV at tt, not met (pending, see the note on science overload)
    * - 6
      - out_sci sampled on the edge that starts RST
      - serious
@@ -52,16 +52,16 @@ First review
      - Zero-delay cell models show no non-overlap gap
      - serious
      - Channel benches simulate the sequencer as the kit's standard-cell SPICE
-     - function prints gap_ns (0.99 ns at tt); seq_bench with the flow's delays pending
+     - function prints gap_ns (0.97 ns at tt, 0.69 ns at ff_cold); seq_bench with the flow's delays pending
    * - 8
      - Noise budget left out folding devices, followers and v_ls
      - serious
      - Budget at ss_hot; v_ls filtered like v_rst; C1 4 pF; .noise at buf minus v_refi
-     - enc bench
+     - enc bench at every corner: 3629 e- at tt, over the limit (pending, see the note on ENC)
    * - 9
      - CI time of about 500 crossings never measured
      - serious
-     - One crossing measured (about 55 s at tt, function deck); sweeps sized from it
+     - One crossing measured (about 55 s at tt, function deck); sweeps sized from it; the whole CI run took 31 to 38 minutes on 8 cores
      - README, CI time
    * - 10
      - Closed-loop time constant formula dropped terms
@@ -87,12 +87,12 @@ First review
      - 60 dB of gain leaves 0.27 % INL
      - minor
      - 70 dB with a regulated output cascode (see the note on gain)
-     - inl_cal
+     - inl_cal at every corner (0.15 % at tt, 1.05 % at ss_cold, pending)
    * - 15
      - Science reset switch saturates at ss_cold
      - minor
      - 20 um science switch, sized by its saturation current
-     - baseline_sci at ss_cold pending
+     - baseline_sci at every corner (2.63 % at ss_cold, pending)
    * - 16
      - CSA margin at 2 to 6 kOhm and OTA in IRST unmeasured
      - minor
@@ -164,3 +164,12 @@ Changes since the plan
    * - The integrator's outputs are the OTA's outputs
      - Case 5 of the second review cuts Cf off, not the outputs
      - int_block, function
+   * - CMFB reset in IRST and a fixed pull-down on each OTA output
+     - The OTA's common mode had a second stable state at ss_cold
+     - function at the five corners, pm_ota
+   * - v_icm and v_cm as fractions of the supply; v_rst on rppd at 50 uA
+     - Currents in rhigh moved the references 25 % with the resistor corner and settled too slowly
+     - startup, function at ss_cold, baseline_sci
+   * - The bias block draws 142 uA, not 70 uA
+     - Faster reference settling after the bypass
+     - power (2.71 mW at tt)

@@ -20,3 +20,12 @@ timestep too small on vdd under the trapezoidal rule, so the shared bench now
 uses gear with the KLU solver, which carried the INL decks through at tt in
 7 minutes for eleven crossings. The slower run printed no figure, so how far the
 looser tolerance moves the figures is not yet measured.
+
+Gear in turn stopped some runs (a tt mismatch sample at 49 ns, ss_cold runs at
+the start of IRST in the fourth crossing) with a timestep too small on vdd,
+while the supply had 0.2 Ohm and 100 pF of decoupling. With 1 nF of decoupling
+those decks ran through (hand runs of the sign-off's decks), but in the next
+whole sign-off run other decks stopped the same way (mismatch sample 7, and long
+runs at several corners). On the failing sample-7 deck a 0.25 ns step limit and
+the trapezoidal rule each ran through (hand runs to 120 ns); neither is applied
+yet, and the case stays on the pending list.

@@ -21,5 +21,5 @@ A wider, shorter input pair gives the tail 55 mV more headroom. Larger sense
 and refresh capacitors strengthen both CMFBs, a reset in IRST sets their sense
 capacitors from any earlier state, and a fixed 20 uA sink on each output pulls
 down whatever the first stage does. v_icm and v_cm are now 29 % and 43 % of the
-supply. The full-scale output is now 0.409 to 0.531 V over the five corners
+supply. The full-scale output is now 0.409 to 0.532 V over the five corners
 (function bench, schematic), with the output common mode at 0.46 to 0.56 V.

@@ -8,6 +8,7 @@ threshold 30 mV raises the resistance only 1.7 times, and five steps end near
 20 kOhm (the second review, case 4, expects the same).
 
 ## Fix
-C_sr/C_h is now about 0.055 (58 fF on 1 pF), about 50 mV a step. The release
-bench then reads 2.2, 5.1, 14, 43 and 133 kOhm in periods 2 to 6 (release bench,
-tt, schematic), about e-fold a period.
+C_sr/C_h is now about 0.055 (58 fF on 1 pF), about 50 mV a step. With the replica on rppd the release bench
+reads 1.8, 4.0, 10.5, 32 and 99 kOhm in periods 2 to 6 (release bench, tt,
+schematic), about e-fold a period. The weighting function then rises over 2.0
+periods (10 to 90 %) and falls over 6.3 (weighting bench, tt, schematic).

@@ -15,4 +15,4 @@ integrator.
 ## Fix
 Calibration decks now keep the model's switch closed, so the 1 pF stays on
 out_sci as a plain load. With the switch held, inl_cal read 0.127 % at tt (the
-same deck run by hand). Science decks still sample in period 15.
+same deck run by hand) and 0.15 % in the sign-off run. Science decks still sample in period 15.

@@ -13,7 +13,9 @@ it had almost no overdrive.
 
 ## Fix
 v_rst and the slow reset's replica now use rppd, which moves 10 % with its
-corner, so v_rst is 0.356 V at tt. The bench's SAR switch, an NMOS at 0.65 V
+corner, so v_rst is 0.356 V at tt. The residual at ss_cold fell to 2.63 %, still
+over the 1 % limit (sign-off run, schematic), so the row stays pending. The
+bench's SAR switch, an NMOS at 0.65 V
 with 1.08 V on its gate, cannot track at ss_cold either, so part of that 38 % is
 the model's own. A bootstrapped science switch and a bootstrapped sampling
 switch in the SAR model are the next steps if the row stays unmet.
