@@ -170,6 +170,6 @@ Changes since the plan
    * - v_icm and v_cm as fractions of the supply; v_rst on rppd at 50 uA
      - Currents in rhigh moved the references 25 % with the resistor corner and settled too slowly
      - startup, function at ss_cold, baseline_sci
-   * - The bias block draws 142 uA, not 70 uA
+   * - The bias block draws about 140 uA, not 70 uA
      - Faster reference settling after the bypass
      - power (2.71 mW at tt)

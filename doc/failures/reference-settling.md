@@ -10,6 +10,6 @@ into 72 and 104 kOhm with 10 pF each, had 0.7 and 1.0 us.
 ## Fix
 v_rst now takes 50 uA in five of the reset replica's resistors in parallel
 (6.6 kOhm, 0.13 us), and v_icm and v_cm take 20 uA each (0.18 and 0.26 us). The
-bias block draws 142 uA in place of 70 uA. In the start-up run at tt the
+bias block draws about 140 uA in place of 70 uA. In the start-up run at tt the
 amplifier baseline is within 0.1 mV of its settled value from the third crossing
 after rst_n on (startup bench, tt, schematic).
