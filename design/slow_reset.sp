@@ -5,7 +5,7 @@
 * reset switch across Cf, 2 kOhm at the replica level
 xsw inp g out vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
-* science switch: hard reset of 72 pF, 0.1 % in two periods from saturation at ss_cold
+* science switch: hard reset of 72 pF, 43 Ohm at tt; too weak at ss_cold (see the note on the science reset)
 xsci inp gs out vss sg13_lv_nmos w=40u l=0.13u ng=8 as=8.2p ad=8.2p ps=56u pd=56u
 xgs1 gs_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgs2 gs_b mode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
