@@ -38,12 +38,11 @@ release-bench:
 	mkdir -p build/release && cp .spiceinit build/release/
 	cd build/release && ngspice -b ../../benches/release.sp
 
-# weighting function at tt: two decks of 24 crossings side by side, about 15 minutes each
+# weighting function at tt: one deck of 45 crossings, about 40 minutes of one core
 weighting: sequencer
 	mkdir -p build/weighting && cp .spiceinit build/weighting/
-	rm -f build/weighting/weighting_*.raw build/weighting/weighting_*.start
-	cd build/weighting && { ngspice -b ../../benches/weighting_1.sp > run_1.log 2>&1 & \
-		ngspice -b ../../benches/weighting_2.sp > run_2.log 2>&1; wait; }
+	rm -f build/weighting/weighting.raw build/weighting/weighting.start
+	cd build/weighting && ngspice -b ../../benches/weighting.sp > run.log 2>&1
 	$(PYTHON) benches/weighting.py --folder build/weighting --plot build/weighting/weighting.png
 
 # ENC estimate at tt by hand, about 10 minutes

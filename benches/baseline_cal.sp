@@ -11,8 +11,6 @@ iq inp 0 pulse(0 80u {tzero+39.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 .control
 save v(out_cal_p) v(out_cal_n)
 run
-let tclk = 19.27e-9
-let tzero = 3.5*tclk
 let diff = v(out_cal_p)-v(out_cal_n)
 let t1 = tzero+32.25*tclk
 let t2 = tzero+48.25*tclk

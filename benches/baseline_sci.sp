@@ -12,8 +12,6 @@ iq inp 0 pulse(0 3.6m {tzero+55.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 .control
 save v(sci_s)
 run
-let tclk = 19.27e-9
-let tzero = 3.5*tclk
 
 * sampled science outputs of crossings 2, 3 and 4
 let t2 = tzero+48*tclk

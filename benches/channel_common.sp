@@ -12,8 +12,9 @@
 * Period 0 of crossing 0 starts on the third rising clock edge after rst_n rises.
 .param trstn={tclk}
 .param tzero={3.5*tclk}
-* Gear with KLU carries long runs through the sequencer's edges, where the
-* trapezoidal rule stops with a timestep too small on vdd.
+* .control reads these two as vectors
+.csparam tclk={tclk}
+.csparam tzero={tzero}
 .options method=gear klu reltol=1e-3 num_threads=1 rshunt=1e12
 
 * supply through its bond wire resistance; the start-up bench ramps it
@@ -21,9 +22,18 @@
 vsupply vdd_s 0 {vdd}
 vramp vdd_r vdd_s pwl(0 {-ramp*vdd} 1u 0)
 rsupply vdd_r vdd 0.2
-* on-chip and package decoupling of the supply, estimated
-* With 100 pF, gear stopped with a timestep too small on vdd in some runs.
-cdecouple vdd 0 1n
+* on-chip and package decoupling of the supply, estimated, with its series resistance
+* An ideal capacitor on vdd stopped gear runs with a timestep too small on vdd
+* (see the note on channel speed).
+cdecouple vdd vdd_decouple 1n
+rdecouple vdd_decouple 0 0.1
+
+* each block's supply current
+vi_bias vdd vdd_bias 0
+vi_csa vdd vdd_csa 0
+vi_buf vdd vdd_buf 0
+vi_int vdd vdd_int 0
+vi_seq vdd vdd_seq 0
 
 * bias current with its source's output resistance
 ibias vdd ibias 10u
@@ -51,4 +61,5 @@ xcs sci_s 0 cap_cmim w=25.6u l=25.6u
 vsar sar_s 0 pulse({vdd*(1-sar_clock)} {vdd} {tzero+15*tclk} 0.2n 0.2n {0.5*tclk-0.4n} {16*tclk})
 rsar sar_s sar 50
 
-xfe inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias vdd 0 frontend
+xfe inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias
++ vdd_bias vdd_csa vdd_buf vdd_int vdd_seq 0 frontend

@@ -19,8 +19,6 @@ iq8 inp 0 pulse(0 {0.25*full} {tzero+135.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 .control
 save v(sci_s) v(out_sci) v(inp)
 run
-let tclk = 19.27e-9
-let tzero = 3.5*tclk
 compose fraction values 0.50 0.01 1.00 0.10 0.75 0.25
 let charges = 18e-12*fraction
 let outputs = 0*fraction

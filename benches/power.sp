@@ -6,14 +6,25 @@ vmode mode_s 0 0
 .tran 1n {tzero+48*tclk}
 
 .control
-save i(vsupply)
+save i(vsupply) i(vi_bias) i(vi_csa) i(vi_buf) i(vi_int) i(vi_seq)
 run
-let tclk = 19.27e-9
-let tzero = 3.5*tclk
 let from = tzero+16*tclk
 let to = tzero+48*tclk
 meas tran supply_a avg i(vsupply) from=$&from to=$&to
 let power_mw = -supply_a*@vsupply[dc]*1e3
 print power_mw
+
+* each block's mean current, with the bias input's 10 uA counted apart
+meas tran bias_a avg i(vi_bias) from=$&from to=$&to
+meas tran csa_a avg i(vi_csa) from=$&from to=$&to
+meas tran buffer_a avg i(vi_buf) from=$&from to=$&to
+meas tran integrator_a avg i(vi_int) from=$&from to=$&to
+meas tran sequencer_a avg i(vi_seq) from=$&from to=$&to
+let bias_ma = bias_a*1e3
+let csa_ma = csa_a*1e3
+let buffer_ma = buffer_a*1e3
+let integrator_ma = integrator_a*1e3
+let sequencer_ma = sequencer_a*1e3
+print bias_ma csa_ma buffer_ma integrator_ma sequencer_ma
 .endc
 .end

@@ -9,8 +9,9 @@ vmode mode_s 0 0
 
 .control
 save v(out_sci) v(out_cal_p) v(out_cal_n)
-let tclk = 19.27e-9
 let t90 = 0.9e-6
+let unset = 1e9
+set failed = 0
 
 * settled values: from the operating point with the supply steady, after the
 * bypass has opened (second review, case 1)
@@ -18,11 +19,20 @@ alterparam ramp = 0
 alterparam trstn = 19.27e-9
 reset
 tran 1n 1.32u
+* A run that stops early leaves its measures unset, and the bench prints no figure.
+let settled_base_v = unset
+let settled_cm_v = unset
 let cm = (v(out_cal_p)+v(out_cal_n))/2
-let tb = 3.5*tclk+(48+7.5)*tclk
-let tc = 3.5*tclk+(48+16.25)*tclk
+let tb = tzero+(48+7.5)*tclk
+let tc = tzero+(48+16.25)*tclk
 meas tran settled_base_v find v(out_sci) at=$&tb
 meas tran settled_cm_v find cm at=$&tc
+if settled_base_v = unset
+  set failed = 1
+end
+if settled_cm_v = unset
+  set failed = 1
+end
 set settled_base = $&settled_base_v
 set settled_cm = $&settled_cm_v
 
@@ -36,16 +46,24 @@ let cm = (v(out_cal_p)+v(out_cal_n))/2
 * baseline in hold-off and common mode at the end of each crossing after the ramp
 * Period 0 starts on the third clock edge at least 1 ns after rst_n.
 let first = ceil((t90+1e-9)/tclk-0.5)
-let tzero = (first+2.5)*tclk
+let ramp_zero = (first+2.5)*tclk
 let base_tol = 0.01*0.25
 let cm_tol = 0.01*0.44
 let last_bad = t90
 let k = 0
 while k < 11
-  let tb = tzero+(16*k+7.5)*tclk
-  let tc = tzero+(16*k+16.25)*tclk
+  let tb = ramp_zero+(16*k+7.5)*tclk
+  let tc = ramp_zero+(16*k+16.25)*tclk
+  let b = unset
+  let c = unset
   meas tran b find v(out_sci) at=$&tb
   meas tran c find cm at=$&tc
+  if b = unset
+    set failed = 1
+  end
+  if c = unset
+    set failed = 1
+  end
   if abs(b-$settled_base) > base_tol
     let last_bad = tb
   end
@@ -55,7 +73,11 @@ while k < 11
   echo crossing $&k base $&b cm $&c
   let k = k+1
 end
-let ready_us = (last_bad-t90)*1e6
-print ready_us
+if $failed = 0
+  let ready_us = (last_bad-t90)*1e6
+  print ready_us
+else
+  echo "error: a run stopped early or a measure failed, so no figure is printed"
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 """Weighting function of the calibration channel from the impulses of one long run.
 
-The two weighting decks put one small impulse in each crossing after an empty
+The weighting deck puts one small impulse in each crossing after an empty
 reference crossing. We find each impulse in the saved detector current and read
 its crossing twice: the calibration output at the end, and the sum of the
 integrator input over the eight PHI1 samples. The readings less the reference go
@@ -31,7 +31,6 @@ CHARGE = 4e-15
 REFERENCE = 2
 FIRST = 3
 CS_OVER_CF = 0.25
-DECKS = (1, 2)
 
 
 class BenchError(Exception):
@@ -176,9 +175,9 @@ def plot(path, shapes, period=PERIOD):
     plt.close(figure)
 
 
-def run_minutes(folder, part):
-    mark = Path(folder) / f"weighting_{part}.start"
-    rawfile = Path(folder) / f"weighting_{part}.raw"
+def run_minutes(folder):
+    mark = Path(folder) / "weighting.start"
+    rawfile = Path(folder) / "weighting.raw"
     if not mark.exists():
         return None
     return (rawfile.stat().st_mtime - mark.stat().st_mtime) / 60
@@ -188,31 +187,21 @@ def impulses_in_deck(deck):
     return sum(1 for line in Path(deck).read_text().splitlines() if re.match(r"^iw\d+\s", line))
 
 
-def read_parts(folder):
-    """Both decks' crossings, each less its own reference, as one set."""
-    parts = []
-    for part in DECKS:
-        expected = impulses_in_deck(BENCHES / f"weighting_{part}.sp")
-        crossings = crossing_outputs(folder / f"weighting_{part}.raw")
-        if len(crossings.delays) != expected:
-            raise BenchError(f"weighting_{part}.raw holds {len(crossings.delays)} impulses, but "
-                             f"the deck places {expected}; the run stopped early")
-        parts.append(crossings)
-    merged = Crossings(
-        delays=np.concatenate([part.delays for part in parts]),
-        output=np.concatenate([part.output - part.output_reference for part in parts]),
-        output_reference=0.0,
-        sampled=np.concatenate([part.sampled - part.sampled_reference for part in parts]),
-        sampled_reference=0.0,
-        charge=float(np.mean([part.charge for part in parts])))
-    return merged, parts
+def read_run(folder):
+    """The deck's crossings, each less the reference crossing."""
+    expected = impulses_in_deck(BENCHES / "weighting.sp")
+    crossings = crossing_outputs(folder / "weighting.raw")
+    if len(crossings.delays) != expected:
+        raise BenchError(f"weighting.raw holds {len(crossings.delays)} impulses, but the deck "
+                         f"places {expected}; the run stopped early")
+    return crossings
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/weighting.py")
-    parser.add_argument("--folder", help="run folder of both decks; default $SIGNOFF_DIR")
+    parser.add_argument("--folder", help="run folder of the deck; default $SIGNOFF_DIR")
     parser.add_argument("--plot", help="PNG of the weighting function")
-    parser.add_argument("--rise-min", type=float, default=2.0,
+    parser.add_argument("--rise-min", type=float, default=3.0,
                         help="least 10-90 %% rise in periods for a quasi-triangle")
     arguments = parser.parse_args(argv)
 
@@ -222,22 +211,21 @@ def main(argv=None):
         return 2
     folder = Path(folder)
     try:
-        crossings, parts = read_parts(folder)
+        crossings = read_run(folder)
     except (BenchError, raw.RawFileError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     # Counts and time
     write_points(folder / "weighting_points.csv", crossings)
-    count = len(crossings.delays) + FIRST * len(DECKS)
+    count = len(crossings.delays) + FIRST
     print_figure("impulses", len(crossings.delays))
     print_figure("crossings", count)
-    minutes = [run_minutes(folder, part) for part in DECKS]
-    if None not in minutes:
-        print_figure("run_minutes", sum(minutes))
-        print_figure("minutes_per_crossing", sum(minutes) / count)
-    for part, reading in zip(DECKS, parts):
-        print_figure(f"baseline_{part}_v", reading.output_reference)
+    minutes = run_minutes(folder)
+    if minutes is not None:
+        print_figure("run_minutes", minutes)
+        print_figure("minutes_per_crossing", minutes / count)
+    print_figure("baseline_v", crossings.output_reference)
 
     # The ideal sum at the integrator input first, so that it prints even when
     # the output's baseline wanders.
@@ -245,7 +233,8 @@ def main(argv=None):
     passed = True
     for prefix, readings, name in (("sampled_", crossings.sampled, "integrator input, ideal sum"),
                                    ("", crossings.output, "calibration output")):
-        shape, triangular = report(prefix, crossings.delays, readings, 0.0, crossings.charge,
+        reference = (crossings.sampled_reference if prefix else crossings.output_reference)
+        shape, triangular = report(prefix, crossings.delays, readings, reference, crossings.charge,
                                    arguments.rise_min)
         passed = passed and triangular
         if shape is not None:

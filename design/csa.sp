@@ -10,4 +10,8 @@ xamp inp v_rst out mode ib_csa vdd vss csa_amp
 xcal inp out cal_cap
 xsci inp out mode vdd vss sci_fb
 xrst inp out rst release hold_off mode ib_rep vdd vss slow_reset
+
+* estimated wire loads between the core, its feedback and its reset, 0.1 fF/um
+cw_inp inp vss 10f
+cw_out out vss 10f
 .ends csa

@@ -7,4 +7,10 @@
 .subckt integrator buf v_refi v_icm v_cm phi1 phi2 irst ib out_p out_n vdd vss
 xsc buf v_refi v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd vss int_sc
 xota ip in out_p out_n phi1 phi2 irst v_cm ib vdd vss int_ota
+
+* estimated wire loads between the capacitors and the OTA, 0.1 fF/um
+cw_ip ip vss 5f
+cw_in in vss 5f
+cw_out_p out_p vss 10f
+cw_out_n out_n vss 10f
 .ends integrator
