@@ -3,7 +3,7 @@
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all setup test signoff pending sim release-bench weighting enc clean
+.PHONY: all setup test signoff pending sim release-bench weighting enc ranges mode-change clean
 
 all: sequencer
 
@@ -38,7 +38,7 @@ release-bench:
 	mkdir -p build/release && cp .spiceinit build/release/
 	cd build/release && ngspice -b ../../benches/release.sp
 
-# weighting function at tt: one deck of 45 crossings, about 40 minutes of one core
+# weighting function at tt: one deck of 44 crossings, about 40 minutes of one core
 weighting: sequencer
 	mkdir -p build/weighting && cp .spiceinit build/weighting/
 	rm -f build/weighting/weighting.raw build/weighting/weighting.start
@@ -48,6 +48,21 @@ weighting: sequencer
 # ENC estimate at tt by hand, about 10 minutes
 enc: sequencer
 	$(PYTHON) benches/enc.py
+
+# runs outside CI, each writing a committed table under doc/runs/
+RANGE_CASES = --case ss_cold_high_supply --case ff_hot_low_supply --case ff_mos_wcs_passives --case ss_mos_bcs_passives
+RANGE_DECKS = --deck pm_csa_cal --deck pm_csa_sci --deck pm_ota --deck release --deck int_block
+ranges: sequencer
+	mkdir -p doc/runs
+	$(PYTHON) benches/outside.py $(RANGE_CASES) $(RANGE_DECKS) --jobs 4 --table doc/runs/ranges.md
+	$(PYTHON) benches/outside.py --case ss_cold_high_supply --case ff_hot_low_supply --deck seq_spice \
+		--figure failures --figure gap_phi1_phi2_ns --figure gap_phi2_phi1_ns --jobs 2 --table doc/runs/ranges_sequencer.md
+
+# mode change and over-range at tt and ss_cold, about 15 minutes on four cores
+mode-change: sequencer
+	mkdir -p doc/runs
+	$(PYTHON) benches/outside.py --case tt --case ss_cold --deck mode_change --deck over_range \
+		--jobs 4 --table doc/runs/mode_change.md
 
 clean:
 	rm -rf build

@@ -15,7 +15,10 @@
 * .control reads these two as vectors
 .csparam tclk={tclk}
 .csparam tzero={tzero}
-.options method=gear klu reltol=1e-3 num_threads=1 rshunt=1e12
+* Second-order gear stopped at the edge where the sequencer leaves its reset, with
+* a timestep too small on vdd, whatever the supply network; the trapezoidal rule
+* runs through (see the note on channel speed).
+.options method=trap klu reltol=1e-3 num_threads=1 rshunt=1e12
 
 * supply through its bond wire resistance; the start-up bench ramps it
 .param ramp=0
@@ -23,8 +26,6 @@ vsupply vdd_s 0 {vdd}
 vramp vdd_r vdd_s pwl(0 {-ramp*vdd} 1u 0)
 rsupply vdd_r vdd 0.2
 * on-chip and package decoupling of the supply, estimated, with its series resistance
-* An ideal capacitor on vdd stopped gear runs with a timestep too small on vdd
-* (see the note on channel speed).
 cdecouple vdd vdd_decouple 1n
 rdecouple vdd_decouple 0 0.1
 

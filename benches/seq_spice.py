@@ -33,6 +33,8 @@ CORNERS = {
     "ss_hot": ("mos_ss", 1.08, 85.0),
     "ff_cold": ("mos_ff", 1.32, 0.0),
     "ff_hot": ("mos_ff", 1.32, 85.0),
+    "ss_cold_high_supply": ("mos_ss", 1.32, 0.0),
+    "ff_hot_low_supply": ("mos_ff", 1.08, 85.0),
 }
 
 # Rises of each output in one crossing
