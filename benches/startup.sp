@@ -13,18 +13,18 @@ let t90 = 0.9e-6
 let unset = 1e9
 set failed = 0
 
-* settled values: from the operating point with the supply steady, after the
-* bypass has opened (second review, case 1)
+* settled values: from the operating point with the supply steady, in crossing 2,
+* the first after the bypass has opened (second review, case 1)
 alterparam ramp = 0
 alterparam trstn = 19.27e-9
 reset
-tran 1n 1.32u
+tran 1n 1.0u
 * A run that stops early leaves its measures unset, and the bench prints no figure.
 let settled_base_v = unset
 let settled_cm_v = unset
 let cm = (v(out_cal_p)+v(out_cal_n))/2
-let tb = tzero+(48+7.5)*tclk
-let tc = tzero+(48+16.25)*tclk
+let tb = tzero+(32+7.5)*tclk
+let tc = tzero+(32+16.25)*tclk
 meas tran settled_base_v find v(out_sci) at=$&tb
 meas tran settled_cm_v find cm at=$&tc
 if settled_base_v = unset
