@@ -8,6 +8,7 @@ PYTHON ?= python3
 all: sequencer
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # Debian and Python packages; the kit, ngspice, yosys, Icarus and signoff come with the machine image
 setup:
