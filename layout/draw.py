@@ -18,7 +18,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "PolyRes": (128, 0),
 }
 PIN = 2
 
@@ -32,6 +32,7 @@ class Block:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.pcells = {}
+        self.lanes = []
 
     def layer(self, name, purpose=0):
         number, _ = LAYERS[name]
@@ -53,6 +54,82 @@ class Block:
         cell = self.pcells[key]
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
         return cell
+
+    def shapes(self, cell, name):
+        return sorted((box for box in db.Region(cell.begin_shapes_rec(self.layer(name))).each()), key=lambda box: box.bbox().left)
+
+    def stack(self, bottom, top, x, y):
+        self.place("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
+
+        # The PCell's inner pads are below the minimum metal area, so each gets a taller one.
+        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+        for name in metals[metals.index(bottom) + 1:metals.index(top)]:
+            if name != "Metal5":
+                self.box(name, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+    def lane(self, net, x, y, layer, width=0.2):
+        self.lanes.append((net, x, y, layer, width))
+
+    def mos(self, kind, x, edge, w, l, ng, drain, gate, source, channel_above):
+        """A transistor whose fingers reach the channel on lanes: Metal3 from below, Metal1 from above."""
+        finger = w / ng
+        cell = self.place(kind, x, edge - finger if channel_above else edge, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        scale = self.layout.dbu
+        strips = sorted({box.bbox().center().x * scale for box in self.shapes(cell, "Metal1")})
+        right = max(box.bbox().right for box in self.shapes(cell, "GatPoly")) * scale
+
+        # gate bar and its contact left of the fingers
+        bar = edge + 0.29 if channel_above else edge - 0.29
+        self.box("GatPoly", x - 0.55, bar - 0.15, x + right, bar + 0.15)
+        self.box("Cont", x - 0.45, bar - 0.08, x - 0.29, bar + 0.08)
+        self.box("Metal1", x - 0.52, bar - 0.16, x - 0.22, bar + 0.16)
+        if channel_above:
+            self.stack("Metal1", "Metal3", x - 0.37, bar)
+            self.lane(gate, x - 0.37, bar, "Metal3")
+        else:
+            self.lane(gate, x - 0.37, bar, "Metal1")
+
+        # sources and drains alternate from the left
+        for index, strip in enumerate(strips):
+            net = drain if index % 2 else source
+            if channel_above:
+                self.stack("Metal1", "Metal3", x + strip, edge - 0.15)
+                self.lane(net, x + strip, edge - 0.15, "Metal3")
+            else:
+                self.lane(net, x + strip, edge + 0.2, "Metal1", 0.16)
+        return x + (strips[-1] + 0.08)
+
+    def tap(self, kind, x, edge, net, channel_above):
+        if channel_above:
+            self.place(kind, x, edge - 1)
+            self.stack("Metal1", "Metal3", x + 0.5, edge - 0.5)
+            self.lane(net, x + 0.5, edge - 0.5, "Metal3")
+        else:
+            self.place(kind, x, edge)
+            self.lane(net, x + 0.5, edge + 0.5, "Metal1", 0.3)
+        return x + 1
+
+    def channel(self, tracks, bottom, ports, left):
+        """Metal2 tracks, one a net from the bottom up, and every lane run straight to its own."""
+        middle = {}
+        y = bottom
+        for net, width in tracks:
+            middle[net] = y + width / 2
+            y += width + 0.4
+        for net, x, start, layer, width in self.lanes:
+            track = middle[net]
+            self.box(layer, x - width / 2, start, x + width / 2, track - 0.1 if track < start else track + 0.1)
+            if layer == "Metal1":
+                self.stack("Metal1", "Metal2", x, track)
+            else:
+                self.stack("Metal2", layer, x, track)
+        for net, width in tracks:
+            xs = [x for name, x, *_ in self.lanes if name == net]
+            low = left if net in ports else min(xs) - 0.3
+            self.box("Metal2", low, middle[net] - width / 2, max(xs) + 0.3, middle[net] + width / 2)
+            if net in ports:
+                self.port(net, "Metal2", left, middle[net] - width / 2, left + 1, middle[net] + width / 2)
+        return middle, y
 
     def write(self, path):
         options = db.SaveLayoutOptions()
@@ -131,13 +208,98 @@ def cal_cap():
     return block
 
 
-BLOCKS = {"cal_cap": cal_cap}
+def slow_reset():
+    """Two rows of transistors about a channel of Metal2 tracks, the passives to the right.
+
+    The NMOS row lies below the channel and the PMOS row above it in one NWell on
+    vdd. Each finger runs straight to its net's track. C_h and C_sr have their
+    bottom plates on vss, and the replica's two rppd stand beside them.
+    """
+    nmos = [  # name, w, l, ng, drain, gate, source; None is a substrate tap
+        None, ("xi2", 0.5, 0.13, 1, "rst_b", "rst", "vss"), ("xi4", 0.5, 0.13, 1, "release_b", "release", "vss"),
+        ("xi6", 0.5, 0.13, 1, "hold_off_b", "hold_off", "vss"), ("xgs3", 1, 0.13, 1, "gs_b", "rst", "gsn"),
+        ("xgs4", 1, 0.13, 1, "gsn", "mode", "vss"), ("xgs6", 1, 0.13, 1, "gs", "gs_b", "vss"),
+        ("xho", 2, 0.13, 1, "g", "hold_off", "vss"), None, ("xsw", 6, 0.13, 1, "inp", "g", "out"),
+        ("xsci", 40, 0.13, 8, "inp", "gs", "out"), ("xrep", 2, 0.13, 1, "rep", "rep", "reps"),
+        ("xs2", 1, 0.13, 1, "s", "release_b", "vss"), None,
+    ]
+    pmos = [  # None is an NWell tap
+        None, ("xi1", 1, 0.13, 1, "rst_b", "rst", "vdd"), ("xi3", 1, 0.13, 1, "release_b", "release", "vdd"),
+        ("xi5", 1, 0.13, 1, "hold_off_b", "hold_off", "vdd"), ("xgs1", 1, 0.13, 1, "gs_b", "rst", "vdd"),
+        ("xgs2", 1, 0.13, 1, "gs_b", "mode", "vdd"), ("xgs5", 2, 0.13, 1, "gs", "gs_b", "vdd"), None,
+        ("xpb", 2, 0.5, 1, "ib", "ib", "vdd"), ("xpr", 4, 0.5, 1, "rep", "ib", "vdd"),
+        ("xhv", 2, 0.13, 1, "g", "rst_b", "vdd"), ("xj1", 2, 0.13, 1, "g", "rst", "gh"),
+        ("xj2", 2, 0.13, 1, "gh", "hold_off", "h"), ("xhr", 2, 0.13, 1, "h", "rst_b", "rep"),
+        ("xhp", 1, 0.13, 1, "h", "hold_off_b", "vdd"), ("xs1", 1, 0.13, 1, "h", "release_b", "s"), None,
+    ]
+    tracks = [  # net and width, from the NMOS row up
+        ("vss", 0.6), ("out", 0.6), ("inp", 0.6), ("gs", 0.3), ("g", 0.3), ("gsn", 0.3), ("gs_b", 0.3),
+        ("reps", 0.3), ("rep", 0.3), ("s", 0.3), ("release_b", 0.3), ("hold_off_b", 0.3), ("rst_b", 0.3),
+        ("rst", 0.3), ("release", 0.3), ("hold_off", 0.3), ("mode", 0.3), ("ib", 0.3), ("gh", 0.3),
+        ("h", 0.3), ("vdd", 0.6),
+    ]
+    size = {
+        "gap": 1.2,          # Activ to the next device's gate contact
+        "hold": 26.0,        # C_h side, about 1 pF
+        "step": 6.2,         # C_sr side
+        "segment": 33.25,    # rppd: four straight segments in series make the schematic's 133 um
+    }
+    ports = ["inp", "out", "rst", "release", "hold_off", "mode", "ib", "vdd", "vss"]
+    block = Block("slow_reset")
+
+    # NMOS row below the channel
+    x = 0.0
+    for device in nmos:
+        if device is None:
+            x = block.tap("ptap1", x, 0.0, "vss", True) + size["gap"]
+        else:
+            _, w, l, ng, drain, gate, source = device
+            x = block.mos("nmos", x, 0.0, w, l, ng, drain, gate, source, True) + size["gap"]
+    right = x
+
+    # PMOS row above the channel, in its NWell
+    edge = 1.0 + sum(width + 0.4 for _, width in tracks) + 0.8
+    x = 0.0
+    for device in pmos:
+        if device is None:
+            x = block.tap("ntap1", x, edge, "vdd", False) + size["gap"]
+        else:
+            _, w, l, ng, drain, gate, source = device
+            x = block.mos("pmos", x, edge, w, l, ng, drain, gate, source, False) + size["gap"]
+    block.box("NWell", -1.0, edge - 0.8, x, edge + 5.0)
+    right = max(right, x) + 1.0
+
+    # C_sr next to its switches, then C_h: top plates down on TopMetal1, bottom plates on Metal5 to vss
+    x = right + 2.0
+    for net, side in (("s", size["step"]), ("h", size["hold"])):
+        bottom = edge + 1.5
+        block.place("cmim", x, bottom, w=f"{side}u", l=f"{side}u")
+        block.lane(net, x + 1.5, bottom + 2.0, "TopMetal1", 1.64)
+        block.lane("vss", x + side - 1.0, bottom - 0.3, "Metal5", 1.0)
+        x += side + 3.0
+
+    # replica resistors, outside the NWell: segments joined at alternate ends
+    length = size["segment"]
+    for _ in range(2):
+        for index in range(4):
+            block.place("rppd", x + 2.0 * index, edge + 0.6, w="1u", l=f"{length}u")
+        for index, y in ((0, edge + 0.6 + length + 0.13), (1, edge + 0.17), (2, edge + 0.6 + length + 0.13)):
+            block.box("Metal1", x + 2.0 * index + 0.02, y, x + 2.0 * index + 2.98, y + 0.3)
+        block.lane("reps", x + 0.5, edge + 0.3, "Metal1", 0.3)
+        block.lane("vss", x + 6.5, edge + 0.3, "Metal1", 0.3)
+        x += 9.0
+
+    block.channel(tracks, 1.0, ports, -2.0)
+    return block
+
+
+BLOCKS = {"cal_cap": cal_cap, "slow_reset": slow_reset}
 
 # picture: the layers that tell the drawing, each in a colour of its own
 SHOWN = {
     "NWell": 0xd0d0d0, "Activ": 0x20a020, "GatPoly": 0xd02020, "Metal1": 0x2040e0, "Metal2": 0xe08020,
     "Metal3": 0x8040c0, "Metal4": 0x20a0a0, "Metal5": 0xa0a0a0, "MIM": 0x606060, "TopMetal1": 0xc0a000,
-    "TopMetal2": 0xe02080,
+    "TopMetal2": 0xe02080, "PolyRes": 0x804000,
 }
 
 
