@@ -2,7 +2,7 @@
 # Included from the top Makefile with: include layout/Makefile.inc
 
 LAYOUT_BUILD := build/layout
-LAYOUT_CELLS := cal_cap slow_reset
+LAYOUT_CELLS := cal_cap slow_reset csa_amp
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-pictures

@@ -46,13 +46,13 @@ class Block:
         self.top.shapes(self.layer(layer, PIN)).insert(db.DBox(x1, y1, x2, y2))
         self.top.shapes(self.layer(layer, PIN)).insert(db.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
 
-    def place(self, pcell, x, y, rotation=0, **params):
+    def place(self, pcell, x, y, **params):
         # One variant a parameter set: the PCell code runs once for each.
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
         cell = self.pcells[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
         return cell
 
     def shapes(self, cell, name):
@@ -71,7 +71,7 @@ class Block:
         self.lanes.append((net, x, y, layer, width))
 
     def mos(self, kind, x, edge, w, l, ng, drain, gate, source, channel_above):
-        """A transistor whose fingers reach the channel on lanes: Metal3 from below, Metal1 from above."""
+        """A transistor whose gate and fingers reach the channel on lanes, Metal3 from a row below it, Metal1 from a row above."""
         finger = w / ng
         cell = self.place(kind, x, edge - finger if channel_above else edge, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
         scale = self.layout.dbu
@@ -109,6 +109,24 @@ class Block:
             self.lane(net, x + 0.5, edge + 0.5, "Metal1", 0.3)
         return x + 1
 
+    def row(self, kind, devices, edge, channel_above, gap=1.2):
+        """Devices left to right; ("tap", net) is a well or substrate tap, ("well", net) starts an NWell."""
+        x, start, height = 0.0, 0.0, 1.0
+        for device in devices:
+            if device[0] == "well":
+                self.box("NWell", start - 1.0, edge - 0.8, x, edge + height + 0.8)
+                x += 1.8
+                start = x
+            elif device[0] == "tap":
+                x = self.tap("ntap1" if kind == "pmos" else "ptap1", x, edge, device[1], channel_above) + gap
+            else:
+                _, w, l, ng, drain, gate, source = device
+                height = max(height, w / ng)
+                x = self.mos(kind, x, edge, w, l, ng, drain, gate, source, channel_above) + gap
+        if kind == "pmos":
+            self.box("NWell", start - 1.0, edge - 0.8, x, edge + height + 0.8)
+        return x
+
     def channel(self, tracks, bottom, ports, left):
         """Metal2 tracks, one a net from the bottom up, and every lane run straight to its own."""
         middle = {}
@@ -129,7 +147,6 @@ class Block:
             self.box("Metal2", low, middle[net] - width / 2, max(xs) + 0.3, middle[net] + width / 2)
             if net in ports:
                 self.port(net, "Metal2", left, middle[net] - width / 2, left + 1, middle[net] + width / 2)
-        return middle, y
 
     def write(self, path):
         options = db.SaveLayoutOptions()
@@ -146,7 +163,7 @@ def cal_cap():
     TopMetal1 mesh, and a leaves on TopMetal2 above the ring.
     """
     size = {
-        "unit": 8.1,      # MIM side, 98 fF with its fringe
+        "unit": 8.1,      # MIM side: the schematic's unit of 100 fF
         "gap": 2.4,       # MIM to MIM: a dummy's drop and TopMetal1 spacing fit
         "active": 4,      # units a side
         "strap": 2.0,     # TopMetal1 mesh
@@ -215,22 +232,22 @@ def slow_reset():
     vdd. Each finger runs straight to its net's track. C_h and C_sr have their
     bottom plates on vss, and the replica's two rppd stand beside them.
     """
-    nmos = [  # name, w, l, ng, drain, gate, source; None is a substrate tap
-        None, ("xi2", 0.5, 0.13, 1, "rst_b", "rst", "vss"), ("xi4", 0.5, 0.13, 1, "release_b", "release", "vss"),
+    nmos = [  # name, w, l, ng, drain, gate, source
+        ("tap", "vss"), ("xi2", 0.5, 0.13, 1, "rst_b", "rst", "vss"), ("xi4", 0.5, 0.13, 1, "release_b", "release", "vss"),
         ("xi6", 0.5, 0.13, 1, "hold_off_b", "hold_off", "vss"), ("xgs3", 1, 0.13, 1, "gs_b", "rst", "gsn"),
         ("xgs4", 1, 0.13, 1, "gsn", "mode", "vss"), ("xgs6", 1, 0.13, 1, "gs", "gs_b", "vss"),
-        ("xho", 2, 0.13, 1, "g", "hold_off", "vss"), None, ("xsw", 6, 0.13, 1, "inp", "g", "out"),
+        ("xho", 2, 0.13, 1, "g", "hold_off", "vss"), ("tap", "vss"), ("xsw", 6, 0.13, 1, "inp", "g", "out"),
         ("xsci", 40, 0.13, 8, "inp", "gs", "out"), ("xrep", 2, 0.13, 1, "rep", "rep", "reps"),
-        ("xs2", 1, 0.13, 1, "s", "release_b", "vss"), None,
+        ("xs2", 1, 0.13, 1, "s", "release_b", "vss"), ("tap", "vss"),
     ]
-    pmos = [  # None is an NWell tap
-        None, ("xi1", 1, 0.13, 1, "rst_b", "rst", "vdd"), ("xi3", 1, 0.13, 1, "release_b", "release", "vdd"),
+    pmos = [
+        ("tap", "vdd"), ("xi1", 1, 0.13, 1, "rst_b", "rst", "vdd"), ("xi3", 1, 0.13, 1, "release_b", "release", "vdd"),
         ("xi5", 1, 0.13, 1, "hold_off_b", "hold_off", "vdd"), ("xgs1", 1, 0.13, 1, "gs_b", "rst", "vdd"),
-        ("xgs2", 1, 0.13, 1, "gs_b", "mode", "vdd"), ("xgs5", 2, 0.13, 1, "gs", "gs_b", "vdd"), None,
+        ("xgs2", 1, 0.13, 1, "gs_b", "mode", "vdd"), ("xgs5", 2, 0.13, 1, "gs", "gs_b", "vdd"), ("tap", "vdd"),
         ("xpb", 2, 0.5, 1, "ib", "ib", "vdd"), ("xpr", 4, 0.5, 1, "rep", "ib", "vdd"),
         ("xhv", 2, 0.13, 1, "g", "rst_b", "vdd"), ("xj1", 2, 0.13, 1, "g", "rst", "gh"),
         ("xj2", 2, 0.13, 1, "gh", "hold_off", "h"), ("xhr", 2, 0.13, 1, "h", "rst_b", "rep"),
-        ("xhp", 1, 0.13, 1, "h", "hold_off_b", "vdd"), ("xs1", 1, 0.13, 1, "h", "release_b", "s"), None,
+        ("xhp", 1, 0.13, 1, "h", "hold_off_b", "vdd"), ("xs1", 1, 0.13, 1, "h", "release_b", "s"), ("tap", "vdd"),
     ]
     tracks = [  # net and width, from the NMOS row up
         ("vss", 0.6), ("out", 0.6), ("inp", 0.6), ("gs", 0.3), ("g", 0.3), ("gsn", 0.3), ("gs_b", 0.3),
@@ -247,27 +264,9 @@ def slow_reset():
     ports = ["inp", "out", "rst", "release", "hold_off", "mode", "ib", "vdd", "vss"]
     block = Block("slow_reset")
 
-    # NMOS row below the channel
-    x = 0.0
-    for device in nmos:
-        if device is None:
-            x = block.tap("ptap1", x, 0.0, "vss", True) + size["gap"]
-        else:
-            _, w, l, ng, drain, gate, source = device
-            x = block.mos("nmos", x, 0.0, w, l, ng, drain, gate, source, True) + size["gap"]
-    right = x
-
-    # PMOS row above the channel, in its NWell
+    # NMOS row below the channel, PMOS row above it
     edge = 1.0 + sum(width + 0.4 for _, width in tracks) + 0.8
-    x = 0.0
-    for device in pmos:
-        if device is None:
-            x = block.tap("ntap1", x, edge, "vdd", False) + size["gap"]
-        else:
-            _, w, l, ng, drain, gate, source = device
-            x = block.mos("pmos", x, edge, w, l, ng, drain, gate, source, False) + size["gap"]
-    block.box("NWell", -1.0, edge - 0.8, x, edge + 5.0)
-    right = max(right, x) + 1.0
+    right = max(block.row("nmos", nmos, 0.0, True), block.row("pmos", pmos, edge, False)) + 1.0
 
     # C_sr next to its switches, then C_h: top plates down on TopMetal1, bottom plates on Metal5 to vss
     x = right + 2.0
@@ -293,7 +292,84 @@ def slow_reset():
     return block
 
 
-BLOCKS = {"cal_cap": cal_cap, "slow_reset": slow_reset}
+def csa_amp():
+    """The folded cascode in two rows about a Metal2 channel, its capacitors to the right.
+
+    The input pair sits in an NWell of its own on tail, as A B B A in halves of
+    20 fingers between shorted dummies, with well taps placed symmetrically. The
+    sinks m3 and m4 share a centroid too, in quarters A B B A B A A B. A tap
+    stands between the large devices' pieces for the latch-up rules.
+    """
+    half = (200, 0.5, 20)
+    sinks = {"A": ("xm3", 90, 2, 9, "fl", "nb", "vss"), "B": ("xm4", 90, 2, 9, "fr", "nb", "vss")}
+    quarter = (80, 2, 8)
+    pmos = [  # name, w, l, ng, drain, gate, source
+        ("tap", "vdd"), ("xmi1", 1, 0.13, 1, "mode_b", "mode", "vdd"), ("xpb", 2, 0.5, 1, "ib", "ib", "vdd"),
+        ("xpn", 4, 0.5, 1, "nb", "ib", "vdd"), ("xpc", 2, 0.5, 1, "vcn", "ib", "vdd"),
+        ("xa1", 2, 0.5, 1, "at", "ib", "vdd"), ("xpp", 1, 2, 1, "vcp", "vcp", "vdd"), ("tap", "vdd"),
+        ("xtail", 160, 0.5, 16, "tail", "ib", "vdd"), ("tap", "vdd"),
+        ("well", "tail"), ("tap", "tail"), ("dummy", 20, 0.5, 2, "tail", "tail", "tail"),
+        ("xm1", *half, "fl", "inn", "tail"), ("tap", "tail"), ("xm2", *half, "fr", "inp", "tail"),
+        ("xm2", *half, "fr", "inp", "tail"), ("tap", "tail"), ("xm1", *half, "fl", "inn", "tail"),
+        ("dummy", 20, 0.5, 2, "tail", "tail", "tail"), ("tap", "tail"),
+        ("well", "vdd"), ("tap", "vdd"), ("xa2", 1, 1, 1, "an", "fl", "at"), ("xa3", 1, 1, 1, "vreg", "fr", "at"),
+        ("xm7", 40, 1, 4, "sl", "xl", "vdd"), ("xm9", 40, 1, 4, "xl", "vcp", "sl"), ("tap", "vdd"),
+        ("xm10", 40, 1, 4, "out", "vcp", "sr"), ("xm8", 40, 1, 4, "sr", "xl", "vdd"), ("tap", "vdd"),
+        ("xm11", 80, 0.13, 8, "pe", "mode_b", "vdd"), ("xm12", 100, 0.5, 10, "out", "xl", "pe"), ("tap", "vdd"),
+    ]
+    nmos = [
+        ("tap", "vss"), ("xmi2", 0.5, 0.13, 1, "mode_b", "mode", "vss"), ("xnc", 1, 2, 1, "vcn", "vcn", "vss"),
+        ("xnp", 8, 2, 1, "vcp", "nb", "vss"), ("xnb", 16, 2, 2, "nb", "nb", "vss"),
+        ("xa4", 1, 1, 1, "an", "an", "vss"), ("xa5", 1, 1, 1, "vreg", "an", "vss"), ("tap", "vss"),
+        *(item for sink in "ABBABAAB" for item in (sinks[sink], ("tap", "vss"))),
+        ("xm5", 20, 1, 2, "xl", "vcn", "fl"), ("xm6", 40, 1, 4, "out", "vreg", "fr"), ("tap", "vss"),
+        ("xm13", 20, 0.13, 4, "out", "mode", "ne"), ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"),
+        ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"), ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"),
+        ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"), ("xswl", 60, 0.13, 6, "csl", "mode", "vss"),
+        ("tap", "vss"),
+    ]
+    tracks = [  # net and width, from the NMOS row up
+        ("vss", 0.8), ("ne", 0.6), ("csl", 0.6), ("fl", 0.6), ("fr", 0.6), ("nb", 0.3), ("vcn", 0.3),
+        ("vreg", 0.3), ("an", 0.3), ("out", 0.8), ("xl", 0.3), ("sl", 0.6), ("sr", 0.6), ("vcp", 0.3),
+        ("at", 0.3), ("inp", 0.3), ("inn", 0.3), ("tail", 0.6), ("pe", 0.6), ("mode", 0.3), ("mode_b", 0.3),
+        ("ib", 0.3), ("vdd", 0.8),
+    ]
+    size = {
+        "regulation": 10.0,            # xca side
+        "load": (60.0, 80.0, 4),       # xcsl: the schematic's three 80 um squares as four units under MIM.g
+    }
+    ports = ["inp", "inn", "out", "mode", "ib", "vdd", "vss"]
+    block = Block("csa_amp")
+
+    # NMOS row below the channel, PMOS row above it
+    edge = 1.0 + sum(width + 0.4 for _, width in tracks) + 0.8
+    block.row("nmos", nmos, 0.0, True)
+    block.row("pmos", pmos, edge, False)
+
+    # capacitors above the PMOS row, their lanes down left of every device lane
+    bottom = edge + 12.0
+    side = size["regulation"]
+    x = -16.0
+    block.place("cmim", x, bottom, w=f"{side}u", l=f"{side}u")
+    block.lane("vreg", x + 1.5, bottom + 2.0, "TopMetal1", 1.64)
+    block.lane("vss", x + side - 1.0, bottom - 0.3, "Metal5", 1.0)
+
+    # science load: top plates on out joined by a TopMetal1 strap, bottom plates one Metal5 plane on csl
+    width, length, count = size["load"]
+    x = -2.5
+    for index in range(count):
+        block.place("cmim", x + index * (width + 3.0), bottom, w=f"{width}u", l=f"{length}u")
+    span = count * (width + 3.0) - 3.0
+    block.box("Metal5", x - 0.6, bottom - 0.6, x + span + 0.6, bottom + length + 0.6)
+    block.box("TopMetal1", x + 1.0, bottom + 1.0, x + span - 1.0, bottom + 4.0)
+    block.lane("out", x + 1.5, bottom + 2.0, "TopMetal1", 1.64)
+    block.lane("csl", x - 0.1, bottom - 0.3, "Metal5", 1.0)
+
+    block.channel(tracks, 1.0, ports, -18.0)
+    return block
+
+
+BLOCKS = {"cal_cap": cal_cap, "slow_reset": slow_reset, "csa_amp": csa_amp}
 
 # picture: the layers that tell the drawing, each in a colour of its own
 SHOWN = {
@@ -303,7 +379,7 @@ SHOWN = {
 }
 
 
-def picture(gds, png, pixels=800):
+def picture(gds, png, pixels=1000):
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -321,7 +397,9 @@ def picture(gds, png, pixels=800):
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, pixels, pixels, 0, 0, 0, db.DBox(), False)
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, round(pixels * box.height() / box.width()))
+    view.save_image_with_options(png, pixels, height, 0, 0, 0, box.enlarged(box.width() / 50), False)
 
 
 def main():
