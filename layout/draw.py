@@ -56,7 +56,8 @@ class Block:
         return cell
 
     def shapes(self, cell, name):
-        return sorted((box for box in db.Region(cell.begin_shapes_rec(self.layer(name))).each()), key=lambda box: box.bbox().left)
+        region = db.Region(cell.begin_shapes_rec(self.layer(name)))
+        return sorted(region.each(), key=lambda box: box.bbox().left)
 
     def stack(self, bottom, top, x, y):
         self.place("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
@@ -71,7 +72,10 @@ class Block:
         self.lanes.append((net, x, y, layer, width))
 
     def mos(self, kind, x, edge, w, l, ng, drain, gate, source, channel_above):
-        """A transistor whose gate and fingers reach the channel on lanes, Metal3 from a row below it, Metal1 from a row above."""
+        """A transistor whose gate and fingers reach the channel on lanes.
+
+        The lanes are Metal3 from a row below the channel and Metal1 from a row above it.
+        """
         finger = w / ng
         cell = self.place(kind, x, edge - finger if channel_above else edge, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
         scale = self.layout.dbu
@@ -185,24 +189,21 @@ def cal_cap():
     span = (count - 1) * pitch + unit
     block.box("Metal5", -margin, -margin, span + margin, span + margin)
 
-    # dummies: top plate to the plane on the outer side
+    # dummies: top plate down to the plane through a TopVia1 just outside the MIM, on the outer side
     half = size["drop"] / 2
     for column in range(count):
         for row in range(count):
             if 1 <= column <= active and 1 <= row <= active:
                 continue
-            x0, y0 = column * pitch, row * pitch
-            middle_x, middle_y = x0 + unit / 2, y0 + unit / 2
-            if row == 0:
-                tab, via = (middle_x - half, y0 + 1, middle_x + half, y0 - 1.53), (middle_x - 0.21, y0 - 0.69, middle_x + 0.21, y0 - 1.11)
-            elif row == count - 1:
-                tab, via = (middle_x - half, y0 + unit - 1, middle_x + half, y0 + unit + 1.53), (middle_x - 0.21, y0 + unit + 0.69, middle_x + 0.21, y0 + unit + 1.11)
-            elif column == 0:
-                tab, via = (x0 + 1, middle_y - half, x0 - 1.53, middle_y + half), (x0 - 0.69, middle_y - 0.21, x0 - 1.11, middle_y + 0.21)
+            if row in (0, count - 1):
+                dx, dy = 0, (1 if row else -1)
             else:
-                tab, via = (x0 + unit - 1, middle_y - half, x0 + unit + 1.53, middle_y + half), (x0 + unit + 0.69, middle_y - 0.21, x0 + unit + 1.11, middle_y + 0.21)
-            block.box("TopMetal1", *tab)
-            block.box("TopVia1", *via)
+                dx, dy = (1 if column else -1), 0
+            x = column * pitch + unit / 2 * (1 + dx)
+            y = row * pitch + unit / 2 * (1 + dy)
+            wide, high = half * abs(dy), half * abs(dx)
+            block.box("TopMetal1", x - dx - wide, y - dy - high, x + 1.53 * dx + wide, y + 1.53 * dy + high)
+            block.box("TopVia1", x + 0.9 * dx - 0.21, y + 0.9 * dy - 0.21, x + 0.9 * dx + 0.21, y + 0.9 * dy + 0.21)
 
     # top plates: mesh over the active units
     low, high = pitch + 0.27, active * pitch + unit - 0.27
@@ -293,7 +294,7 @@ def slow_reset():
 
 
 def csa_amp():
-    """The folded cascode in two rows about a Metal2 channel, its capacitors to the right.
+    """The folded cascode in two rows about a Metal2 channel, its capacitors above.
 
     The input pair sits in an NWell of its own on tail, as A B B A in halves of
     20 fingers between shorted dummies, with well taps placed symmetrically. The
