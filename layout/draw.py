@@ -119,7 +119,7 @@ class Block:
         for device in devices:
             if device[0] == "well":
                 self.box("NWell", start - 1.0, edge - 0.8, x, edge + height + 0.8)
-                x += 1.8
+                x += 3.0  # leaves the 1.8 um of PWell that NW.b1 asks between wells on different nets
                 start = x
             elif device[0] == "tap":
                 x = self.tap("ntap1" if kind == "pmos" else "ptap1", x, edge, device[1], channel_above) + gap
