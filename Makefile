@@ -23,8 +23,12 @@ test: sequencer
 	$(PYTHON) -m pytest -q tests
 	benches/seq_bench.sh
 
+# every configuration, each to its own verdict; the channel's runs longest
+SIGNOFF_CONFIGS = ottava cal_cap slow_reset csa_amp
 signoff: sequencer
-	signoff run signoff/ottava.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run signoff/$$config.toml"; \
+		signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -17,8 +17,9 @@
 .csparam tzero={tzero}
 * Second-order gear stopped at the edge where the sequencer leaves its reset, with
 * a timestep too small on vdd, whatever the supply network; the trapezoidal rule
-* runs through (see the note on channel speed).
-.options method=trap klu reltol=1e-3 num_threads=1 rshunt=1e12
+* runs through. With KLU the operating point of one mismatch sample failed at the
+* default gmin of 1e-12 S and converges at 1e-10 S (see the note on channel speed).
+.options method=trap klu reltol=1e-3 gmin=1e-10 num_threads=1 rshunt=1e12
 
 * supply through its bond wire resistance; the start-up bench ramps it
 .param ramp=0

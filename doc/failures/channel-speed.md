@@ -1,31 +1,55 @@
-# One crossing of the channel takes about a minute
+# Channel runs: speed and timestep failures
 
 ## What we saw
 With the sequencer as the kit's standard-cell SPICE, three crossings of the
-channel took 8.5 minutes with `method=gear reltol=1e-4` and a 0.1 ns step limit,
-and the operating point failed before falling back to a transient one (function
-deck, tt, schematic, one thread).
+channel took 8.5 minutes with `method=gear reltol=1e-4` and a 0.1 ns step limit
+in the first build (function deck, tt, schematic, one thread). The channel
+decks then ran with `reltol=1e-3`, a 1 ns print step with no step limit and
+`rshunt=1e12` for the integrator's floating CMFB nodes, first under the
+trapezoidal rule and then under second-order gear with KLU.
+
+Under gear, 11 of the 45 channel runs of a clean-clone sign-off stopped with a
+timestep too small on vdd. We reproduced two of them by hand: mismatch sample 7
+at tt (function deck) stopped at 48.7 ns, and the function and inl_cal decks at
+ss_cold stopped at 48.9 ns, each with the step cut to 1.25e-21 s.
 
 ## Cause
-Evaluating about 1500 PSP devices dominates (90 % of the time in matrix load),
-and the 72 standard cells switch on every clock edge. The switched-capacitor
-CMFB of the integrator has no DC path, which stalls the operating point.
+Both instants lie just after the third rising clock edge after `rst_n`, where
+the sequencer leaves its reset and most of its flip-flops switch at once. The
+supply network is not the cause. On the ss_cold function deck (to 150 ns, hand
+runs of the deck that signoff wrote) these variants gave:
+
+| variant | result |
+|---|---|
+| gear, KLU, 0.2 Ohm and 1 nF with 0.1 Ohm in series | stops at 48.9 ns |
+| gear, KLU, supply of 1 uOhm and 1 pF (nearly ideal) | stops at 48.9 ns |
+| gear of order 1 (backward Euler), KLU | runs through |
+| trapezoidal rule, KLU | runs through |
+
+On the tt sample-7 deck, gear without KLU stopped at the same 48.7 ns, while
+the trapezoidal rule and gear with 0.1 Ohm in series with the decoupling both
+ran through. Newton's iteration fails there at any step size, so the second-order
+gear method's step history across that edge is at fault, and the trouble shows
+on vdd because the supply carries the largest current error. The first build's
+larger decoupling only moved the failures from run to run.
 
 ## Fix
-The channel decks run with `reltol=1e-3`, a 1 ns print step with no step limit,
-and `rshunt=1e12`, which gives the floating nodes a path. Three crossings then
-took 2 minutes 44 seconds with the trapezoidal rule (same deck), and the
-operating point converges. Runs of ten crossings and more stopped with a
-timestep too small on vdd under the trapezoidal rule, so the shared bench now
-uses gear with the KLU solver, which carried the INL decks through at tt in
-7 minutes for eleven crossings. The slower run printed no figure, so how far the
-looser tolerance moves the figures is not yet measured.
+The shared channel bench runs under the trapezoidal rule with KLU. Backward
+Euler also runs through but took 3.2 times as long (1016 s against 321 s for
+the ss_cold function deck, same load). The decoupling keeps its 0.1 Ohm of
+series resistance, which a real decoupling capacitor has. On the ss_cold decks
+the trapezoidal rule gave 0.416 V of full-scale output (function) and ran the
+nine crossings of inl_cal through (833 s, loaded machine).
 
-Gear in turn stopped some runs (a tt mismatch sample at 49 ns, ss_cold runs at
-the start of IRST in the fourth crossing) with a timestep too small on vdd,
-while the supply had 0.2 Ohm and 100 pF of decoupling. With 1 nF of decoupling
-those decks ran through (hand runs of the sign-off's decks), but in the next
-whole sign-off run other decks stopped the same way (mismatch sample 7, and long
-runs at several corners). On the failing sample-7 deck a 0.25 ns step limit and
-the trapezoidal rule each ran through (hand runs to 120 ns); neither is applied
-yet, and the case stays on the pending list.
+## Tolerance
+The channel decks run at `reltol=1e-3`. What that costs was measured on the
+function and inl_cal decks at tt and ss_cold, once at 1e-3 and once at 1e-4:
+
+TOLERANCE_TABLE
+
+## Warm-up crossings
+The first crossing after the operating point reads within 0.07 mV of the next
+one at its end (differential calibration output, tt, schematic), against a
+calibration full scale of 0.44 V. The function, baseline and INL decks
+therefore take crossing 0 as their empty reference, and the weighting deck
+crossing 1.
