@@ -9,7 +9,7 @@ iq inp 0 pulse(0 80u {tzero+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 .tran 1n {tzero+32.5*tclk}
 
 .control
-save v(out_cal_p) v(out_cal_n) v(xfe.phi1) v(xfe.phi2) v(xfe.xint.xota.ctrl1) v(xfe.xint.xota.ctrl2) v(xfe.v_cm)
+save v(out_cal_p) v(out_cal_n) v(xfe.phi1) v(xfe.phi2) v(xfe.v_cm)
 run
 let diff = v(out_cal_p)-v(out_cal_n)
 let cm = (v(out_cal_p)+v(out_cal_n))/2
@@ -22,8 +22,6 @@ let t2 = tzero+32.25*tclk
 meas tran base_v find diff at=$&t1
 meas tran full_v find diff at=$&t2
 meas tran out_cm_v find cm at=$&t2
-meas tran ctrl1 find v(xfe.xint.xota.ctrl1) at=$&t2
-meas tran ctrl2 find v(xfe.xint.xota.ctrl2) at=$&t2
 let out_fs_v = full_v-base_v
 print out_fs_v
 

@@ -45,7 +45,31 @@ nine crossings of inl_cal through (833 s, loaded machine).
 The channel decks run at `reltol=1e-3`. What that costs was measured on the
 function and inl_cal decks at tt and ss_cold, once at 1e-3 and once at 1e-4:
 
-TOLERANCE_TABLE
+| deck, corner | reltol 1e-3 | reltol 1e-4 |
+|---|---|---|
+| function, tt | 0.47515 V in 203 s | 0.47497 V in 489 s |
+| inl_cal, tt | 0.168 % in 626 s | 0.171 % in 1424 s |
+| function, ss_cold | 0.4154 V in 235 s | no figure |
+| inl_cal, ss_cold | 1.108 % in 786 s | no figure |
+
+These are schematic runs of the decks that `signoff sim` wrote (trapezoidal rule,
+KLU, before the gmin change below), with the tolerance edited by hand, on a
+machine loaded with seven other runs, so the times compare with each other only.
+At tt the tighter tolerance moved the full-scale output by 0.04 % and the INL by
+0.003 points, for 2.3 to 2.4 times the run time. At ss_cold the operating point
+did not converge at 1e-4 (gmin stepping, source stepping and the transient
+operating point all failed, also with gmin at 1e-10 S), so that corner has no
+1e-4 figure. The inl_cal run at tt at 1e-4 reached its operating point only
+through ngspice's transient operating point. We keep 1e-3.
+
+## Operating point
+With the trapezoidal rule, mismatch sample 7 at tt then failed at its operating
+point: gmin and source stepping failed and the transient operating point
+stopped with a timestep too small on vdd. Without KLU, or with KLU and gmin at
+1e-10 S, the operating point converges, and with the latter the sample ran
+through (0.4769 V of full-scale output, function deck by hand). The shared
+bench sets gmin to 1e-10 S. At 0.35 V that is about 35 pA from each of the integrator's floating
+inputs, a few microvolts on Cf over a crossing (an estimate, not a run).
 
 ## Warm-up crossings
 The first crossing after the operating point reads within 0.07 mV of the next
