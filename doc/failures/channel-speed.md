@@ -36,7 +36,9 @@ larger decoupling only moved the failures from run to run.
 ## Fix
 The shared channel bench runs under the trapezoidal rule with KLU. Backward
 Euler also runs through but took 3.2 times as long (1016 s against 321 s for
-the ss_cold function deck, same load). The decoupling keeps its 0.1 Ohm of
+the ss_cold function deck, same load). On a tt function deck of the revised
+blocks that both methods finish, the trapezoidal rule took 190 s and gear 247 s
+(two crossings, same load), and raising trtol to 14 saved nothing (200 s). The decoupling keeps its 0.1 Ohm of
 series resistance, which a real decoupling capacitor has. On the ss_cold decks
 the trapezoidal rule gave 0.416 V of full-scale output (function) and ran the
 nine crossings of inl_cal through (833 s, loaded machine).
