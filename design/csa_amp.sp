@@ -9,29 +9,43 @@
 
 * bias from the 10 uA input
 xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Every PMOS bias gate takes the diode through 220 kOhm and 2.4 pF, so the
+* mirror's noise stops near 200 kHz.
+xrpg ib pg vss rhigh w=0.5u l=68u
+xcpg pg vdd cap_cmim w=40u l=40u
 * 20 uA into the sink diode
-xpn nb ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnb nb nb vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
-* 10 uA into the left cascode's bias
-xpc vcn ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnc vcn vcn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnp vcp nb vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xpn nb pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnb nb nb vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* the sinks' gates behind 26 kOhm with 9 pF of their own and 2.4 pF, corner near 500 kHz
+* The capacitor also shorts the sinks' induced gate noise.
+xrns nb ns vss rppd w=1u l=100u
+xcns ns vss cap_cmim w=40u l=40u
+* 10 uA into the left cascode's bias; 2 um wide keeps the fold nodes near 0.21 V, so
+* the output cascode keeps its gain at 0.35 V at the hot corners
+xpc vcn pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnc vcn vcn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The left fold node passes this gate's noise on to the mirror, so it is filtered like pg.
+xrcn vcn vcnf vss rhigh w=0.5u l=68u
+xccn vcnf vss cap_cmim w=40u l=40u
+xnp vcp nb vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 * weak diode holds vcp low enough for the wide-swing mirror
 xpp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail, x80 of the input diode: 0.80 mA
-xtail tail ib vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=54.4p ad=54.4p ps=331u pd=331u
+* tail, x145 of the input diode: 1.40 mA at its 0.4 V
+xtail tail pg vdd vdd sg13_lv_pmos w=290u l=0.5u ng=29 as=98.6p ad=98.6p ps=599u pd=599u
 
-* input pair at gm/Id about 15, 0.40 mA each; bodies on the tail for headroom at 1.08 V
-xm1 fl inn tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=136p ad=136p ps=827u pd=827u
-xm2 fr inp tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=136p ad=136p ps=827u pd=827u
+* input pair at gm/Id 17.5, 0.70 mA each, 1.15 pF of gate each; bodies on the tail for headroom at 1.08 V
+* 900 um by 0.4 um gives gm/Id 17 with 1.9 pF, but 5 % more noise at 10 MHz and more input capacitance.
+xm1 fl inn tail tail sg13_lv_pmos w=800u l=0.3u ng=80 as=272p ad=272p ps=1654u pd=1654u
+xm2 fr inp tail tail sg13_lv_pmos w=800u l=0.3u ng=80 as=272p ad=272p ps=1654u pd=1654u
 
-* sinks, x22.5 of the sink diode: 0.45 mA, so 0.05 mA folds
-xm3 fl nb vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
-xm4 fr nb vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
+* sinks, x36 of the sink diode by size; at 0.21 V of drain they carry 0.74 mA, so 0.05 mA folds
+* No sizing lowers their noise much: in triode it stays at about 8 pA/rtHz.
+xm3 fl ns vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
+xm4 fr ns vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
 
 * NMOS cascodes, the output one regulated
-xm5 xl vcn fl vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+xm5 xl vcnf fl vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xm6 out vreg fr vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
 
 * wide-swing PMOS mirror, gates on the left cascode's drain
@@ -42,21 +56,22 @@ xm10 out vcp sr vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=8
 
 * regulation amplifier: PMOS pair compares fr with the left fold node, 10 uA tail
 * Taking fl as its reference keeps both sinks at the same drain voltage.
-xa1 at ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa2 an fl at vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa3 vreg fr at vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa4 an an vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa5 vreg an vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* keeps the regulation loop well below the fold node's pole
-xca vreg vss cap_cmim w=10u l=10u
+xa1 at pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa2 an fl at vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xa3 vreg fr at vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xa4 an an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa5 vreg an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Its noise reaches the output through the sinks' 0.4 mS. 4 pF puts the
+* regulation loop near 2 MHz, so above that its noise falls with frequency.
+xca vreg vss cap_cmim w=52u l=52u
 
 * science push-pull branch, idle in calibration
 * short and about x6 of the mirror, so it adds little to the mirror pole and sources over 2 mA
 xm11 pe mode_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
 xm12 out xl pe vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=207u pd=207u
 xm13 out mode ne vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
-* sinks the branch's idle 0.4 mA
-xm14 ne nb vss vss sg13_lv_nmos w=320u l=2u ng=32 as=109p ad=109p ps=662u pd=662u
+* sinks the branch's idle 0.2 mA
+xm14 ne nb vss vss sg13_lv_nmos w=100u l=2u ng=10 as=34p ad=34p ps=207u pd=207u
 
 * In science the x6 branch quadruples the output current per input volt, so
 * a switched 29 pF load brings the loop's crossover back near 35 MHz.
