@@ -26,9 +26,16 @@ from ottava import enc, raw, weighting  # noqa: E402
 from ottava.figures import print_figure  # noqa: E402
 from weighting import CHARGE, FIRST, PERIOD, BenchError, crossing_outputs  # noqa: E402
 
-# Delays in periods, dense over the rise and the peak. The fall of the
+# Delays in periods: half a period apart over the release and the peak, so the
+# rise is resolved (no gap over 0.75 period in periods 2 to 7). The fall of the
 # integrator is linear and needs few points; the first and last are zero.
-DELAYS = [1.0, 3.0, 4.0, 4.75, 5.5, 6.0, 6.5, 7.2, 8.2, 10.5, 13.0, 15.6]
+DELAYS = [1.0, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.2, 8.2, 10.5, 13.0, 15.6]
+# The specification's least rise of the weighting function, 10 to 90 %, in periods
+RISE_MIN = 3.0
+# Level-shift capacitor and its divider with the follower's gate, from the
+# architecture's Signal levels table (the buffer block is sized to it)
+LEVEL_SHIFT_C1 = 8e-12
+LEVEL_SHIFT_DIVIDER = 0.97
 SAVED = "v(out_cal_p) v(out_cal_n) i(vq) v(xfe.buf) v(xfe.v_refi) v(xfe.phi1)"
 CS_OVER_CF = 0.25
 TRANSFERS = 8
@@ -201,7 +208,8 @@ def main():
                                 np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
         wideband_e = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
         result = enc.estimate(noise_e, temperature, shape.peak_value,
-                              extra={"enc_sampled_wideband_e": wideband_e})
+                              extra={"enc_sampled_wideband_e": wideband_e},
+                              c1=LEVEL_SHIFT_C1, divider=LEVEL_SHIFT_DIVIDER)
     except (BenchError, raw.RawFileError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -214,6 +222,10 @@ def main():
     print_figure("weighting_minutes", seconds_weighting / 60)
     print_figure("noise_minutes", seconds_noise / 60)
     enc.print_estimate(result)
+    if not shape.rise_periods >= RISE_MIN:
+        print(f"error: the weighting function rises over {shape.rise_periods:.2f} periods, "
+              f"under {RISE_MIN:g}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -4,15 +4,21 @@ Slow reset release: switch resistance at the end of each period
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../design/slow_reset.sp
+.include ../design/bias.sp
 .param vdd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 num_threads=1
 
 vdd vdd 0 {vdd}
-ibias ib 0 10u
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+vbypass bypass 0 0
+xbias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
 
-* switch held at the reset level with 1 mV across it
-vout out 0 0.35
-vinp inp_s 0 0.351
+* The switch sits at v_rst with 1 mV across it. The copies keep the 2 MOhm
+* filter of v_rst unloaded; the replica's own offset from v_rst then shows.
+eout out 0 v_rst 0 1
+einp inp_x 0 v_rst 0 1
+vinp inp_s inp_x 1m
 rsense inp_s inp 1
 
 * phases through 50 Ohm with 0.2 ns edges
@@ -24,7 +30,7 @@ rrel rel_s release 50
 rho ho_s hold_off 50
 vmode mode 0 0
 
-xdut inp out rst release hold_off mode ib vdd 0 slow_reset
+xdut inp out rst release hold_off mode ib_rep vdd 0 slow_reset
 
 .tran 0.1n 160n
 .control
@@ -42,6 +48,8 @@ meas tran r_p5 find ron at=105.02n
 meas tran g_p5 find v(xdut.g) at=105.02n
 meas tran r_p6 find ron at=124.29n
 meas tran g_p6 find v(xdut.g) at=124.29n
+meas tran r_p6_late find ron at=131.0n
+meas tran g_p6_late find v(xdut.g) at=131.0n
 meas tran r_p7 find ron at=143.56n
 meas tran g_p7 find v(xdut.g) at=143.56n
 .endc

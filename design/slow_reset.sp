@@ -14,11 +14,18 @@ xgs4 gsn mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xgs5 gs gs_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgs6 gs gs_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* replica: a half-width diode at 20 uA sits at the switch's 2 kOhm gate level
-* Its source sits on two of the resistors that set v_rst, so it tracks v_rst.
+* replicas of the switch at its source level, both in weak inversion, where
+* their gap is nUt ln(16) and tracks the switch's resistance over the corners
+* rep at 16 uA in 20 um sets the release's first level; repx at 4 uA in 160 um
+* is the level that C_h steps towards, about 16 times the resistance.
+* Their sources sit on two of the resistors that set v_rst, with its 20 uA in all, so they track v_rst.
 xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpr rep ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrep rep rep reps vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr rep ib vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
+xrep rep rep reps vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+xpx repx ib vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xrepx repx repx reps vss sg13_lv_nmos w=160u l=0.13u ng=16 as=54.4p ad=54.4p ps=331u pd=331u
+* takes the charge that C_sr brings back every period
+xcx repx vss cap_cmim w=58u l=58u
 xrr1 reps vss vss rppd w=1u l=133u
 xrr2 reps vss vss rppd w=1u l=133u
 
@@ -30,11 +37,12 @@ xhr h rst_b rep vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xj1 g rst gh vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xj2 gh hold_off h vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* C_sr/C_h = 0.055 takes the switch from 2 kOhm to about 200 kOhm in five steps
+* C_sr/C_h = 0.47: each period C_h moves a third of the way to repx, so the
+* steps shrink as the switch's resistance grows, about as R Cf follows the time
 xch h vss cap_cmim w=26u l=26u
-xcsr s vss cap_cmim w=6.2u l=6.2u
+xcsr s vss cap_cmim w=17.7u l=17.7u
 xs1 h release_b s vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2 s release_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 s release repx vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold off
 xho g hold_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
