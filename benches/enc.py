@@ -41,6 +41,11 @@ CS_OVER_CF = 0.25
 TRANSFERS = 8
 ELECTRON = 1.602176634e-19
 
+# Top-level instances of enc_noise.sp and the term each one's noise goes to
+GROUPS = {"xcsa": "csa", "xbias": "references", "xbuf": "chain", "xint": "chain"}
+GROUP_MARK = "* group sums"
+NOISE_LINE = "noise v(buf,v_refi) iin dec 20 1e3 1e10 1"
+
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|not available or has zero length", re.IGNORECASE)
 
@@ -95,11 +100,51 @@ def weighting_deck(under_signoff, models):
     return "\n".join(lines)
 
 
-def noise_deck(under_signoff, models):
+def noise_deck(under_signoff, models, groups=None):
+    """The .noise deck; without groups, a one-point run that lists the devices' noise vectors."""
+    body = deck_body(BENCHES / "enc_noise.sp", under_signoff)
+    if not any(line.strip() == GROUP_MARK for line in body):
+        raise BenchError(f"enc_noise.sp has no '{GROUP_MARK}' line")
+    if not any(line.strip() == NOISE_LINE for line in body):
+        raise BenchError(f"enc_noise.sp has no '{NOISE_LINE}' line")
     lines = ["ENC bench: noise and transfer at the integrating operating point", *models]
-    lines += deck_body(BENCHES / "enc_noise.sp", under_signoff)
+    for line in body:
+        if groups is None and line.strip() == NOISE_LINE:
+            line = "noise v(buf,v_refi) iin lin 1 1e6 1e6 1"
+        elif groups is None and line.strip().startswith("write "):
+            continue
+        if line.strip() == GROUP_MARK:
+            lines.append(line)
+            if groups is None:
+                lines.append("display")
+                lines.append(".endc")
+                break
+            for group, names in groups.items():
+                lines.append(f"let psd_{group} = 0*frequency")
+                lines += [f"let psd_{group} = psd_{group} + v({name})^2" for name in names]
+            lines.append("write enc_noise_groups.raw " + " ".join(f"psd_{group}" for group in groups))
+            continue
+        lines.append(line)
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def noise_groups(log):
+    """Each device's noise vector from the listing, grouped by the top-level instance."""
+    groups = {name: [] for name in GROUPS.values()}
+    groups["other"] = []
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(onoise_[nr]\.(\w+)(?:\.\S*)?\.(?:nsg13_lv_[np]mos|nr1|r1))\s*:", line)
+        plain = re.match(r"^\s*(onoise_r\w+)\s*:", line)
+        if match:
+            groups[GROUPS.get(match.group(2), "other")].append(match.group(1))
+        elif plain and not re.search(r"_(thermal|1overf)$", plain.group(1)):
+            groups["other"].append(plain.group(1))
+    if not all(groups[name] for name in GROUPS.values()):
+        raise BenchError(f"{log}: the listing misses the noise of one block "
+                         f"({', '.join(f'{name} {len(found)}' for name, found in groups.items())})")
+    # Each name once; a device's parts and its total share the name's stem.
+    return {name: sorted(set(found)) for name, found in groups.items() if found}
 
 
 def simulate(folder, name, text, products):
@@ -188,28 +233,45 @@ def main():
                 handle.write(f"{value:.9e},{weight:.9e}\n")
 
         # Noise and transfer
-        seconds_noise = simulate(folder, "enc_noise", noise_deck(under_signoff, models),
-                                 ["enc_noise.raw", "enc_transfer.raw"])
+        # A one-point run lists the devices' noise vectors, so the full run can sum
+        # them by block.
+        simulate(folder, "enc_noise_list", noise_deck(under_signoff, models), [])
+        groups = noise_groups(folder / "enc_noise_list.log")
+        seconds_noise = simulate(folder, "enc_noise", noise_deck(under_signoff, models, groups),
+                                 ["enc_noise.raw", "enc_transfer.raw", "enc_noise_groups.raw"])
         operating_point(folder / "enc_noise.log")
         noise = raw.read_vectors(folder / "enc_noise.raw", ["frequency", "onoise_spectrum"])
         transfer = raw.read_vectors(folder / "enc_transfer.raw", ["frequency", "transfer"])
+        parts = raw.read_vectors(folder / "enc_noise_groups.raw",
+                                 ["frequency", *(f"psd_{group}" for group in groups)])
         if (len(noise["frequency"]) != len(transfer["frequency"])
                 or not np.allclose(noise["frequency"], transfer["frequency"], rtol=1e-9, atol=0)):
             raise BenchError("the noise and transfer sweeps are not at the same frequencies")
+        total_psd = sum(np.abs(parts[f"psd_{group}"]) for group in groups)
+        if not np.allclose(total_psd, np.abs(noise["onoise_spectrum"]) ** 2, rtol=0.01, atol=0):
+            raise BenchError("the blocks' noise does not add up to the total within 1 %")
 
         # Estimate
         # Referred back through the dying transfer, the noise above the CSA's band
         # would meet the sparse weighting function's corners, which are not the
         # channel's. The weighting takes the band below the split, the samples the rest.
+        # Each block's noise takes both parts: the weighting below the split and
+        # the eight samples above it. The followers and the integrator's switches
+        # are the sampled wideband term.
         frequency = noise["frequency"]
-        output_psd = np.abs(noise["onoise_spectrum"]) ** 2
         split = split_frequency(frequency, np.abs(transfer["transfer"]))
-        noise_e = enc.noise_enc(frequency[:split + 1], output_psd[:split + 1],
-                                np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
-        wideband_e = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
-        result = enc.estimate(noise_e, temperature, shape.peak_value,
-                              extra={"enc_sampled_wideband_e": wideband_e},
-                              c1=LEVEL_SHIFT_C1, divider=LEVEL_SHIFT_DIVIDER)
+        terms = {}
+        for group in groups:
+            output_psd = np.abs(parts[f"psd_{group}"])
+            below = enc.noise_enc(frequency[:split + 1], output_psd[:split + 1],
+                                  np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
+            above = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
+            terms[group] = float(np.hypot(below, above))
+        extra = {"enc_references_e": terms["references"],
+                 "enc_sampled_wideband_e": float(np.hypot(terms["chain"], terms.get("other", 0.0)))}
+        result = enc.estimate(terms["csa"], temperature, shape.peak_value, extra=extra,
+                              noise_name="enc_csa_e", c1=LEVEL_SHIFT_C1,
+                              divider=LEVEL_SHIFT_DIVIDER)
     except (BenchError, raw.RawFileError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -63,10 +63,11 @@ let buf_dc_v = v(buf)-v(v_refi)
 let gate_dc_v = v(xbuf.gn)-v(v_ls)
 print csa_dc_v buf_dc_v gate_dc_v
 
-* noise at the integrator input
-noise v(buf,v_refi) iin dec 20 1e3 1e10
+* noise at the integrator input, with each device's part
+noise v(buf,v_refi) iin dec 20 1e3 1e10 1
 setplot noise1
 write enc_noise.raw onoise_spectrum
+* group sums
 
 * transfer from the detector current
 ac dec 20 1e3 1e10

@@ -63,7 +63,12 @@ xa4 an an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 xa5 vreg an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Its noise reaches the output through the sinks' 0.4 mS. 4 pF puts the
 * regulation loop near 2 MHz, so above that its noise falls with frequency.
-xca vreg vss cap_cmim w=52u l=52u
+* Science mode parks the 4 pF on vreg: the science reset needs the output
+* cascode back within a few ns, and there noise does not count.
+xca vreg cag cap_cmim w=52u l=52u
+xsca cag mode_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xscb cag mode vreg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcaf vreg vss cap_cmim w=15u l=15u
 
 * science push-pull branch, idle in calibration
 * short and about x6 of the mirror, so it adds little to the mirror pole and sources over 2 mA

@@ -114,9 +114,9 @@ def sampled_terms(temperature, gain, cf=1.6e-12, c1=4e-12, divider=0.95,
     }
 
 
-def estimate(noise_e, temperature, gain, extra=None, **capacitors):
+def estimate(noise_e, temperature, gain, extra=None, noise_name="enc_noise_e", **capacitors):
     """Every term in electrons, the .noise term first, then the sampled and extra terms."""
-    terms = {"enc_noise_e": float(noise_e)}
+    terms = {noise_name: float(noise_e)}
     terms.update(sampled_terms(temperature, gain, **capacitors))
     for name, value in (extra or {}).items():
         if name in terms or name == "enc_e":
