@@ -27,9 +27,12 @@ from ottava.figures import print_figure  # noqa: E402
 from weighting import CHARGE, FIRST, PERIOD, BenchError, crossing_outputs  # noqa: E402
 
 # Delays in periods: half a period apart over the release and the peak, so the
-# rise is resolved (no gap over 0.75 period in periods 2 to 7). The fall of the
-# integrator is linear and needs few points; the first and last are zero.
-DELAYS = [1.0, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.2, 8.2, 10.5, 13.0, 15.6]
+# rise is resolved (no gap over 0.75 period in periods 2 to 7). A charge late in
+# RST is not cleared by the end of LS and reads slightly negative, so the first
+# delays sit early in RST and just before its end. The fall of the integrator is
+# linear and needs few points; the first and last are zero.
+DELAYS = [0.25, 1.0, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.2, 8.2,
+          10.5, 13.0, 15.6]
 # The specification's least rise of the weighting function, 10 to 90 %, in periods
 RISE_MIN = 3.0
 # Level-shift capacitor and its divider with the follower's gate, from the

@@ -15,13 +15,13 @@ xgs5 gs gs_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xgs6 gs gs_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replicas of the switch at its source level, both in weak inversion, where
-* their gap is nUt ln(16) and tracks the switch's resistance over the corners
-* rep at 16 uA in 20 um sets the release's first level; repx at 4 uA in 160 um
-* is the level that C_h steps towards, about 16 times the resistance.
+* their gap is nUt ln(53) and tracks the switch's resistance over the corners
+* rep at 16 uA in 12 um sets the release's first level; repx at 4 uA in 160 um
+* is the level that C_h steps towards.
 * Their sources sit on two of the resistors that set v_rst, with its 20 uA in all, so they track v_rst.
 xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpr rep ib vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
-xrep rep rep reps vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+xrep rep rep reps vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 xpx repx ib vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xrepx repx repx reps vss sg13_lv_nmos w=160u l=0.13u ng=16 as=54.4p ad=54.4p ps=331u pd=331u
 * takes the charge that C_sr brings back every period

@@ -135,3 +135,9 @@ def test_bad_inputs():
         sampled_terms(85, 0.0)
     with pytest.raises(EncError, match="repeats a name"):
         estimate(1000.0, 85, 1.1e12, extra={"enc_reset_e": 1.0})
+
+
+def test_estimate_names_its_noise_term():
+    result = estimate(1000.0, 27, 1.1e12, noise_name="enc_csa_e")
+    assert list(result.terms)[0] == "enc_csa_e"
+    assert result.terms["enc_csa_e"] == 1000.0
