@@ -14,10 +14,10 @@ xgs4 gsn mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xgs5 gs gs_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgs6 gs gs_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* replicas of the switch at its source level, both in weak inversion, where
-* their gap is nUt ln(53) and tracks the switch's resistance over the corners
-* rep at 16 uA in 12 um sets the release's first level; repx at 4 uA in 160 um
-* is the level that C_h steps towards.
+* replicas of the switch at its source level; their gap, about nUt ln(53), scales
+* with temperature as the switch's resistance does
+* rep at 16 uA in 12 um sets the release's first level
+* repx at 4 uA in 160 um, in weak inversion, is the level that C_h steps towards
 * Their sources sit on two of the resistors that set v_rst, with its 20 uA in all, so they track v_rst.
 xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpr rep ib vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
@@ -38,7 +38,8 @@ xj1 g rst gh vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xj2 gh hold_off h vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * C_sr/C_h = 0.47: each period C_h moves a third of the way to repx, so the
-* steps shrink as the switch's resistance grows, about as R Cf follows the time
+* steps shrink as the switch's resistance grows and R Cf follows the time
+* since the release began (see the note on the release steps)
 xch h vss cap_cmim w=26u l=26u
 xcsr s vss cap_cmim w=17.7u l=17.7u
 xs1 h release_b s vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
