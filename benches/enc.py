@@ -97,7 +97,9 @@ def weighting_deck(under_signoff, models):
         crossing = FIRST + index
         lines.append(f"iw{crossing:02d} q 0 pulse(0 {CHARGE / 5e-9:g} "
                      f"{{tzero+{16 * crossing + delay:g}*tclk}} 0.1n 0.1n 4.9n {{1000*tclk}})")
-    lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}}", "",
+    # A 0.25 ns step limit clears the timestep failures on vdd that gear with KLU
+    # meets in long channel runs.
+    lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}} 0 0.25n", "",
               ".control", "set filetype=binary", f"save {SAVED}", "run",
               f"write enc_weighting.raw {SAVED}", ".endc", ".end", ""]
     return "\n".join(lines)
