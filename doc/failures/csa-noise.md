@@ -4,7 +4,8 @@
 The plan asks for at most 2.2 nV/rtHz at 10 MHz from the amplifier alone at tt.
 With 1.40 mA in the input pair the amplifier gives 2.75 nV/rtHz at 10 MHz and
 3.94 nV/rtHz at 1 MHz (csa_noise bench, tt, schematic), and 3.23 and 4.74 nV/rtHz
-at ss_hot. The first build gave 5.56 and 7.42 nV/rtHz on the same bench.
+at ss_hot. The first build's amplifier gave 5.56 and 7.42 nV/rtHz in the same
+circuit at tt.
 
 ## Cause
 The input pair and its folding sinks alone come to about 2.5 nV/rtHz. Each
@@ -14,16 +15,18 @@ the pair's induced gate noise, which the kit's model carries and which flows
 into the 20 pF at the input and the 20 pF on v_rst. Each sink gives 0.85 to
 0.97 nV/rtHz. A sink at 0.74 mA with 0.2 V on its drain shows 8 to 10 pA/rtHz
 whatever its size: narrower, longer or in triode, the channel conductance that
-sets its noise stays the same (single-device runs of 30 to 600 um by 1 to 4 um,
+sets its noise stays the same (single-device runs of 30 to 480 um by 1 to 4 um,
 tt). The plan's estimate of 2.2 nV/rtHz counted neither effect.
 
 The first build's excess came from elsewhere, and that part is gone:
 
 | source | first build, 10 MHz | now, 10 MHz | change |
 |---|---|---|---|
-| regulation amplifier (four devices) | 3.5 nV/rtHz | 0.36 nV/rtHz | 8 um by 1 um inputs, 2 um by 4 um loads, 4 pF on its output |
-| bias of the left cascode (xpc, xnc) | not filtered | under 0.1 nV/rtHz | 220 kOhm and 2.4 pF |
-| tail and sink bias from the 10 uA input | 1.0 nV/rtHz | 0.32 nV/rtHz | PMOS gates behind 220 kOhm and 2.4 pF, sink gates behind 26 kOhm and 11 pF |
+| regulation amplifier (four devices) | 3.5 nV/rtHz | 0.39 nV/rtHz | 8 um by 1 um inputs, 2 um by 4 um loads, 4 pF on its output |
+| bias devices inside the amplifier (xpb, xpc, xnc, xpn, xnb) | 1.1 nV/rtHz | 0.46 nV/rtHz | PMOS gates and the left cascode's gate behind 220 kOhm and 2.4 pF, sink gates behind 26 kOhm and 11 pF |
+| the bias block (its 10 uA mirror, v_rst) | 0.73 nV/rtHz | 0.11 nV/rtHz | the same filters |
+
+The largest contributions now are tabled in the note on ENC.
 
 ## Attempts
 | change | 10 MHz, tt | note |

@@ -43,11 +43,15 @@ gave these rises while we set the two replica widths:
 | 10 um, 48 um | 3.52 | | 3.85 | 2.60 | |
 | 40 um, 160 um | 3.79 | 3.73 | 3.69 | 3.79 | 3.79 |
 | 20 um, 160 um | 3.73 | 3.70 | 3.60 | 3.61 | 3.61 |
-| 12 um, 160 um | see below | | | 3.44 | |
+| 12 um, 160 um (built) | 3.68 | 3.71 | 3.55 | 3.44 | 3.45 |
 
 Wide replicas give the steadiest rise over the corners, but the first half
 period then holds the switch above 10 kOhm, so a charge that arrives just after
 RST keeps 10 to 20 % (a pedestal in the weighting function, which the ENC
 integral counts like a step). In the channel the pedestal is about twice the
 block bench's: 0.23 at tt with the 20 um replica (enc bench, tt, schematic).
-12 um takes it lower at the cost of the fast corners' rise.
+12 um takes it lower at the cost of the fast corners' rise. In the channel
+the built release rises over 3.72 periods at tt and 3.49 at ss_hot, with a
+pedestal of 0.16 at tt and 0.47 at ss_hot (enc bench, tt and ss_hot,
+schematic). At ss_hot most of the rise is therefore a step, and the first
+release level is still open there.
