@@ -55,3 +55,9 @@ the built release rises over 3.72 periods at tt and 3.49 at ss_hot, with a
 pedestal of 0.16 at tt and 0.47 at ss_hot (enc bench, tt and ss_hot,
 schematic). At ss_hot most of the rise is therefore a step, and the first
 release level is still open there.
+
+The release bench now takes v_rst and the replicas' current from the bias
+block. It reads 13, 39, 75, 118 and 163 kOhm in periods 2 to 6 at tt and 22.5,
+66, 120, 183 and 248 kOhm at ss_hot (release bench, schematic). These are
+higher than the channel's: the bench starts with C_h settled at rep, where in
+the channel C_h comes down from the supply during RST.
