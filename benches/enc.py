@@ -26,13 +26,28 @@ from ottava import enc, raw, weighting  # noqa: E402
 from ottava.figures import print_figure  # noqa: E402
 from weighting import CHARGE, FIRST, PERIOD, BenchError, crossing_outputs  # noqa: E402
 
-# Delays in periods, dense over the rise and the peak. The fall of the
-# integrator is linear and needs few points; the first and last are zero.
-DELAYS = [1.0, 3.0, 4.0, 4.75, 5.5, 6.0, 6.5, 7.2, 8.2, 10.5, 13.0, 15.6]
+# Delays in periods: half a period apart over the release and the peak, so the
+# rise is resolved (no gap over 0.75 period in periods 2 to 7). A charge late in
+# RST is not cleared by the end of LS and reads slightly negative, so the first
+# delays sit early in RST and just before its end. The fall of the integrator is
+# linear and needs few points; the first and last are zero.
+DELAYS = [0.25, 1.0, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.2, 8.2,
+          10.5, 13.0, 15.6]
+# The specification's least rise of the weighting function, 10 to 90 %, in periods
+RISE_MIN = 3.0
+# Level-shift capacitor and its divider with the follower's gate, from the
+# architecture's Signal levels table (the buffer block is sized to it)
+LEVEL_SHIFT_C1 = 8e-12
+LEVEL_SHIFT_DIVIDER = 0.97
 SAVED = "v(out_cal_p) v(out_cal_n) i(vq) v(xfe.buf) v(xfe.v_refi) v(xfe.phi1)"
 CS_OVER_CF = 0.25
 TRANSFERS = 8
 ELECTRON = 1.602176634e-19
+
+# Top-level instances of enc_noise.sp and the term each one's noise goes to
+GROUPS = {"xcsa": "csa", "xbias": "references", "xbuf": "chain", "xint": "chain"}
+GROUP_MARK = "* group sums"
+NOISE_LINE = "noise v(buf,v_refi) iin dec 20 1e3 1e10 1"
 
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|not available or has zero length", re.IGNORECASE)
@@ -82,17 +97,59 @@ def weighting_deck(under_signoff, models):
         crossing = FIRST + index
         lines.append(f"iw{crossing:02d} q 0 pulse(0 {CHARGE / 5e-9:g} "
                      f"{{tzero+{16 * crossing + delay:g}*tclk}} 0.1n 0.1n 4.9n {{1000*tclk}})")
-    lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}}", "",
+    # A 0.25 ns step limit clears the timestep failures on vdd that gear with KLU
+    # meets in long channel runs.
+    lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}} 0 0.25n", "",
               ".control", "set filetype=binary", f"save {SAVED}", "run",
               f"write enc_weighting.raw {SAVED}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def noise_deck(under_signoff, models):
+def noise_deck(under_signoff, models, groups=None):
+    """The .noise deck; without groups, a one-point run that lists the devices' noise vectors."""
+    body = deck_body(BENCHES / "enc_noise.sp", under_signoff)
+    if not any(line.strip() == GROUP_MARK for line in body):
+        raise BenchError(f"enc_noise.sp has no '{GROUP_MARK}' line")
+    if not any(line.strip() == NOISE_LINE for line in body):
+        raise BenchError(f"enc_noise.sp has no '{NOISE_LINE}' line")
     lines = ["ENC bench: noise and transfer at the integrating operating point", *models]
-    lines += deck_body(BENCHES / "enc_noise.sp", under_signoff)
+    for line in body:
+        if groups is None and line.strip() == NOISE_LINE:
+            line = "noise v(buf,v_refi) iin lin 1 1e6 1e6 1"
+        elif groups is None and line.strip().startswith("write "):
+            continue
+        if line.strip() == GROUP_MARK:
+            lines.append(line)
+            if groups is None:
+                lines.append("display")
+                lines.append(".endc")
+                break
+            for group, names in groups.items():
+                lines.append(f"let psd_{group} = 0*frequency")
+                lines += [f"let psd_{group} = psd_{group} + v({name})^2" for name in names]
+            lines.append("write enc_noise_groups.raw " + " ".join(f"psd_{group}" for group in groups))
+            continue
+        lines.append(line)
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def noise_groups(log):
+    """Each device's noise vector from the listing, grouped by the top-level instance."""
+    groups = {name: [] for name in GROUPS.values()}
+    groups["other"] = []
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(onoise_[nr]\.(\w+)(?:\.\S*)?\.(?:nsg13_lv_[np]mos|nr1|r1))\s*:", line)
+        plain = re.match(r"^\s*(onoise_r\w+)\s*:", line)
+        if match:
+            groups[GROUPS.get(match.group(2), "other")].append(match.group(1))
+        elif plain and not re.search(r"_(thermal|1overf)$", plain.group(1)):
+            groups["other"].append(plain.group(1))
+    if not all(groups[name] for name in GROUPS.values()):
+        raise BenchError(f"{log}: the listing misses the noise of one block "
+                         f"({', '.join(f'{name} {len(found)}' for name, found in groups.items())})")
+    # Each name once; a device's parts and its total share the name's stem.
+    return {name: sorted(set(found)) for name, found in groups.items() if found}
 
 
 def simulate(folder, name, text, products):
@@ -181,27 +238,45 @@ def main():
                 handle.write(f"{value:.9e},{weight:.9e}\n")
 
         # Noise and transfer
-        seconds_noise = simulate(folder, "enc_noise", noise_deck(under_signoff, models),
-                                 ["enc_noise.raw", "enc_transfer.raw"])
+        # A one-point run lists the devices' noise vectors, so the full run can sum
+        # them by block.
+        simulate(folder, "enc_noise_list", noise_deck(under_signoff, models), [])
+        groups = noise_groups(folder / "enc_noise_list.log")
+        seconds_noise = simulate(folder, "enc_noise", noise_deck(under_signoff, models, groups),
+                                 ["enc_noise.raw", "enc_transfer.raw", "enc_noise_groups.raw"])
         operating_point(folder / "enc_noise.log")
         noise = raw.read_vectors(folder / "enc_noise.raw", ["frequency", "onoise_spectrum"])
         transfer = raw.read_vectors(folder / "enc_transfer.raw", ["frequency", "transfer"])
+        parts = raw.read_vectors(folder / "enc_noise_groups.raw",
+                                 ["frequency", *(f"psd_{group}" for group in groups)])
         if (len(noise["frequency"]) != len(transfer["frequency"])
                 or not np.allclose(noise["frequency"], transfer["frequency"], rtol=1e-9, atol=0)):
             raise BenchError("the noise and transfer sweeps are not at the same frequencies")
+        total_psd = sum(np.abs(parts[f"psd_{group}"]) for group in groups)
+        if not np.allclose(total_psd, np.abs(noise["onoise_spectrum"]) ** 2, rtol=0.01, atol=0):
+            raise BenchError("the blocks' noise does not add up to the total within 1 %")
 
         # Estimate
         # Referred back through the dying transfer, the noise above the CSA's band
         # would meet the sparse weighting function's corners, which are not the
         # channel's. The weighting takes the band below the split, the samples the rest.
+        # Each block's noise takes both parts: the weighting below the split and
+        # the eight samples above it. The followers and the integrator's switches
+        # are the sampled wideband term.
         frequency = noise["frequency"]
-        output_psd = np.abs(noise["onoise_spectrum"]) ** 2
         split = split_frequency(frequency, np.abs(transfer["transfer"]))
-        noise_e = enc.noise_enc(frequency[:split + 1], output_psd[:split + 1],
-                                np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
-        wideband_e = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
-        result = enc.estimate(noise_e, temperature, shape.peak_value,
-                              extra={"enc_sampled_wideband_e": wideband_e})
+        terms = {}
+        for group in groups:
+            output_psd = np.abs(parts[f"psd_{group}"])
+            below = enc.noise_enc(frequency[:split + 1], output_psd[:split + 1],
+                                  np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
+            above = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
+            terms[group] = float(np.hypot(below, above))
+        extra = {"enc_references_e": terms["references"],
+                 "enc_sampled_wideband_e": float(np.hypot(terms["chain"], terms.get("other", 0.0)))}
+        result = enc.estimate(terms["csa"], temperature, shape.peak_value, extra=extra,
+                              noise_name="enc_csa_e", c1=LEVEL_SHIFT_C1,
+                              divider=LEVEL_SHIFT_DIVIDER)
     except (BenchError, raw.RawFileError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -214,6 +289,10 @@ def main():
     print_figure("weighting_minutes", seconds_weighting / 60)
     print_figure("noise_minutes", seconds_noise / 60)
     enc.print_estimate(result)
+    if not shape.rise_periods >= RISE_MIN:
+        print(f"error: the weighting function rises over {shape.rise_periods:.2f} periods, "
+              f"under {RISE_MIN:g}", file=sys.stderr)
+        return 1
     return 0
 
 
