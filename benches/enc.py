@@ -26,13 +26,12 @@ from ottava import enc, raw, weighting  # noqa: E402
 from ottava.figures import print_figure  # noqa: E402
 from weighting import CHARGE, FIRST, PERIOD, BenchError, crossing_outputs  # noqa: E402
 
-# Delays in periods: half a period apart over the release and the peak, so the
+# Delays in periods: 0.75 period apart over the release and the peak, so the
 # rise is resolved (no gap over 0.75 period in periods 2 to 7). A charge late in
 # RST is not cleared by the end of LS and reads slightly negative, so the first
 # delays sit early in RST and just before its end. The fall of the integrator is
 # linear and needs few points; the first and last are zero.
-DELAYS = [0.25, 1.0, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.2, 8.2,
-          10.5, 13.0, 15.6]
+DELAYS = [0.25, 1.0, 1.75, 2.0, 2.75, 3.5, 4.25, 5.0, 5.75, 6.5, 7.2, 8.2, 10.5, 13.0, 15.6]
 # The specification's least rise of the weighting function, 10 to 90 %, in periods
 RISE_MIN = 3.0
 # Level-shift capacitor and its divider with the follower's gate, from the
@@ -97,9 +96,7 @@ def weighting_deck(under_signoff, models):
         crossing = FIRST + index
         lines.append(f"iw{crossing:02d} q 0 pulse(0 {CHARGE / 5e-9:g} "
                      f"{{tzero+{16 * crossing + delay:g}*tclk}} 0.1n 0.1n 4.9n {{1000*tclk}})")
-    # A 0.25 ns step limit clears the timestep failures on vdd that gear with KLU
-    # meets in long channel runs.
-    lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}} 0 0.25n", "",
+    lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}}", "",
               ".control", "set filetype=binary", f"save {SAVED}", "run",
               f"write enc_weighting.raw {SAVED}", ".endc", ".end", ""]
     return "\n".join(lines)
