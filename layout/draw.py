@@ -146,11 +146,28 @@ class Block:
             else:
                 self.stack("Metal2", layer, x, track)
         for net, width in tracks:
+            if net is None:
+                continue
             xs = [x for name, x, *_ in self.lanes if name == net]
             low = left if net in ports else min(xs) - 0.3
             self.box("Metal2", low, middle[net] - width / 2, max(xs) + 0.3, middle[net] + width / 2)
             if net in ports:
                 self.port(net, "Metal2", left, middle[net] - width / 2, left + 1, middle[net] + width / 2)
+
+    def resistor(self, kind, x, y, w, length, count, ends):
+        """Straight segments in series, joined on Metal1 at alternate ends. An even count ends both at the bottom."""
+        for index in range(count):
+            cell = self.place(kind, x + 2.0 * index, y, w=f"{w:g}u", l=f"{length:g}u")
+        heads = sorted((box.bbox() for box in self.shapes(cell, "Metal1")), key=lambda box: box.bottom)
+        low, high = heads[0], heads[-1]
+        scale = self.layout.dbu
+        for index in range(count - 1):
+            head = high if index % 2 == 0 else low
+            self.box("Metal1", x + 2.0 * index + 0.02, y + head.bottom * scale, x + 2.0 * index + 1.98 + w,
+                     y + head.top * scale)
+        for net, index in zip(ends, (0, count - 1)):
+            self.lane(net, x + 2.0 * index + w / 2, y + low.center().y * scale, "Metal1", 0.3)
+        return x + 2.0 * count
 
     def write(self, path):
         options = db.SaveLayoutOptions()
@@ -230,7 +247,7 @@ def slow_reset():
     """Two rows of transistors about a channel of Metal2 tracks, the passives to the right.
 
     The NMOS row lies below the channel and the PMOS row above it in one NWell on
-    vdd. Each finger runs straight to its net's track. C_h and C_sr have their
+    vdd. Each finger runs straight to its net's track. C_sr, C_h and C_x have their
     bottom plates on vss, and the replica's two rppd stand beside them.
     """
     nmos = [  # name, w, l, ng, drain, gate, source
@@ -238,28 +255,31 @@ def slow_reset():
         ("xi6", 0.5, 0.13, 1, "hold_off_b", "hold_off", "vss"), ("xgs3", 1, 0.13, 1, "gs_b", "rst", "gsn"),
         ("xgs4", 1, 0.13, 1, "gsn", "mode", "vss"), ("xgs6", 1, 0.13, 1, "gs", "gs_b", "vss"),
         ("xho", 2, 0.13, 1, "g", "hold_off", "vss"), ("tap", "vss"), ("xsw", 6, 0.13, 1, "inp", "g", "out"),
-        ("xsci", 40, 0.13, 8, "inp", "gs", "out"), ("xrep", 2, 0.13, 1, "rep", "rep", "reps"),
-        ("xs2", 1, 0.13, 1, "s", "release_b", "vss"), ("tap", "vss"),
+        ("xsci", 40, 0.13, 8, "inp", "gs", "out"), ("xrep", 12, 0.13, 1, "rep", "rep", "reps"),
+        ("xrepx", 160, 0.13, 16, "repx", "repx", "reps"), ("tap", "vss"),
     ]
     pmos = [
         ("tap", "vdd"), ("xi1", 1, 0.13, 1, "rst_b", "rst", "vdd"), ("xi3", 1, 0.13, 1, "release_b", "release", "vdd"),
         ("xi5", 1, 0.13, 1, "hold_off_b", "hold_off", "vdd"), ("xgs1", 1, 0.13, 1, "gs_b", "rst", "vdd"),
         ("xgs2", 1, 0.13, 1, "gs_b", "mode", "vdd"), ("xgs5", 2, 0.13, 1, "gs", "gs_b", "vdd"), ("tap", "vdd"),
-        ("xpb", 2, 0.5, 1, "ib", "ib", "vdd"), ("xpr", 4, 0.5, 1, "rep", "ib", "vdd"),
+        ("xpb", 2, 0.5, 1, "ib", "ib", "vdd"), ("xpr", 3.2, 0.5, 1, "rep", "ib", "vdd"),
+        ("xpx", 0.8, 0.5, 1, "repx", "ib", "vdd"),
         ("xhv", 2, 0.13, 1, "g", "rst_b", "vdd"), ("xj1", 2, 0.13, 1, "g", "rst", "gh"),
         ("xj2", 2, 0.13, 1, "gh", "hold_off", "h"), ("xhr", 2, 0.13, 1, "h", "rst_b", "rep"),
-        ("xhp", 1, 0.13, 1, "h", "hold_off_b", "vdd"), ("xs1", 1, 0.13, 1, "h", "release_b", "s"), ("tap", "vdd"),
+        ("xhp", 1, 0.13, 1, "h", "hold_off_b", "vdd"), ("xs1", 1, 0.13, 1, "h", "release_b", "s"),
+        ("xs2", 1, 0.13, 1, "s", "release", "repx"), ("tap", "vdd"),
     ]
     tracks = [  # net and width, from the NMOS row up
         ("vss", 0.6), ("out", 0.6), ("inp", 0.6), ("gs", 0.3), ("g", 0.3), ("gsn", 0.3), ("gs_b", 0.3),
-        ("reps", 0.3), ("rep", 0.3), ("s", 0.3), ("release_b", 0.3), ("hold_off_b", 0.3), ("rst_b", 0.3),
-        ("rst", 0.3), ("release", 0.3), ("hold_off", 0.3), ("mode", 0.3), ("ib", 0.3), ("gh", 0.3),
-        ("h", 0.3), ("vdd", 0.6),
+        ("reps", 0.3), ("rep", 0.3), ("repx", 0.6), ("s", 0.3), ("release_b", 0.3), ("hold_off_b", 0.3),
+        ("rst_b", 0.3), ("rst", 0.3), ("release", 0.3), ("hold_off", 0.3), ("mode", 0.3), ("ib", 0.3),
+        ("gh", 0.3), ("h", 0.3), ("vdd", 0.6),
     ]
     size = {
         "gap": 1.2,          # Activ to the next device's gate contact
         "hold": 26.0,        # C_h side, about 1 pF
-        "step": 6.2,         # C_sr side
+        "step": 17.7,        # C_sr side
+        "level": 58.0,       # C_x side, on repx
         "segment": 33.25,    # rppd: four straight segments in series make the schematic's 133 um
     }
     ports = ["inp", "out", "rst", "release", "hold_off", "mode", "ib", "vdd", "vss"]
@@ -271,7 +291,7 @@ def slow_reset():
 
     # C_sr next to its switches, then C_h: top plates down on TopMetal1, bottom plates on Metal5 to vss
     x = right + 2.0
-    for net, side in (("s", size["step"]), ("h", size["hold"])):
+    for net, side in (("s", size["step"]), ("h", size["hold"]), ("repx", size["level"])):
         bottom = edge + 1.5
         block.place("cmim", x, bottom, w=f"{side}u", l=f"{side}u")
         block.lane(net, x + 1.5, bottom + 2.0, "TopMetal1", 1.64)
@@ -279,94 +299,105 @@ def slow_reset():
         x += side + 3.0
 
     # replica resistors, outside the NWell: segments joined at alternate ends
-    length = size["segment"]
     for _ in range(2):
-        for index in range(4):
-            block.place("rppd", x + 2.0 * index, edge + 0.6, w="1u", l=f"{length}u")
-        for index, y in ((0, edge + 0.6 + length + 0.13), (1, edge + 0.17), (2, edge + 0.6 + length + 0.13)):
-            block.box("Metal1", x + 2.0 * index + 0.02, y, x + 2.0 * index + 2.98, y + 0.3)
-        block.lane("reps", x + 0.5, edge + 0.3, "Metal1", 0.3)
-        block.lane("vss", x + 6.5, edge + 0.3, "Metal1", 0.3)
-        x += 9.0
+        x = block.resistor("rppd", x, edge + 0.6, 1.0, size["segment"], 4, ("reps", "vss")) + 1.0
 
     block.channel(tracks, 1.0, ports, -2.0)
     return block
 
 
 def csa_amp():
-    """The folded cascode in two rows about a Metal2 channel, its capacitors above.
+    """The folded cascode in two rows about a Metal2 channel, its capacitors to the left and above.
 
     The input pair sits in an NWell of its own on tail, as A B B A in halves of
-    20 fingers between shorted dummies, with well taps placed symmetrically. The
+    40 fingers between shorted dummies, with well taps between them all. The
     sinks m3 and m4 share a centroid too, in quarters A B B A B A A B. A tap
-    stands between the large devices' pieces for the latch-up rules.
+    stands between the large devices' pieces for the latch-up rules. The bias
+    filters' resistors stand right of the rows.
     """
-    half = (200, 0.5, 20)
-    sinks = {"A": ("xm3", 90, 2, 9, "fl", "nb", "vss"), "B": ("xm4", 90, 2, 9, "fr", "nb", "vss")}
-    quarter = (80, 2, 8)
+    half = (400, 0.3, 40)
+    sinks = {"A": ("xm3", 90, 2, 9, "fl", "ns", "vss"), "B": ("xm4", 90, 2, 9, "fr", "ns", "vss")}
     pmos = [  # name, w, l, ng, drain, gate, source
         ("tap", "vdd"), ("xmi1", 1, 0.13, 1, "mode_b", "mode", "vdd"), ("xpb", 2, 0.5, 1, "ib", "ib", "vdd"),
-        ("xpn", 4, 0.5, 1, "nb", "ib", "vdd"), ("xpc", 2, 0.5, 1, "vcn", "ib", "vdd"),
-        ("xa1", 2, 0.5, 1, "at", "ib", "vdd"), ("xpp", 1, 2, 1, "vcp", "vcp", "vdd"), ("tap", "vdd"),
-        ("xtail", 160, 0.5, 16, "tail", "ib", "vdd"), ("tap", "vdd"),
-        ("well", "tail"), ("tap", "tail"), ("dummy", 20, 0.5, 2, "tail", "tail", "tail"),
-        ("xm1", *half, "fl", "inn", "tail"), ("tap", "tail"), ("xm2", *half, "fr", "inp", "tail"),
+        ("xpn", 4, 0.5, 1, "nb", "pg", "vdd"), ("xpc", 2, 0.5, 1, "vcn", "pg", "vdd"),
+        ("xa1", 2, 0.5, 1, "at", "pg", "vdd"), ("xpp", 1, 2, 1, "vcp", "vcp", "vdd"), ("tap", "vdd"),
+        ("xtail", 290, 0.5, 29, "tail", "pg", "vdd"), ("tap", "vdd"),
+        ("well", "tail"), ("tap", "tail"), ("dummy", 20, 0.3, 2, "tail", "tail", "tail"),
+        ("xm1", *half, "fl", "inn", "tail"), ("tap", "tail"), ("xm2", *half, "fr", "inp", "tail"), ("tap", "tail"),
         ("xm2", *half, "fr", "inp", "tail"), ("tap", "tail"), ("xm1", *half, "fl", "inn", "tail"),
-        ("dummy", 20, 0.5, 2, "tail", "tail", "tail"), ("tap", "tail"),
-        ("well", "vdd"), ("tap", "vdd"), ("xa2", 1, 1, 1, "an", "fl", "at"), ("xa3", 1, 1, 1, "vreg", "fr", "at"),
+        ("dummy", 20, 0.3, 2, "tail", "tail", "tail"), ("tap", "tail"),
+        ("well", "vdd"), ("tap", "vdd"), ("xa2", 8, 1, 1, "an", "fl", "at"), ("xa3", 8, 1, 1, "vreg", "fr", "at"),
         ("xm7", 40, 1, 4, "sl", "xl", "vdd"), ("xm9", 40, 1, 4, "xl", "vcp", "sl"), ("tap", "vdd"),
         ("xm10", 40, 1, 4, "out", "vcp", "sr"), ("xm8", 40, 1, 4, "sr", "xl", "vdd"), ("tap", "vdd"),
         ("xm11", 80, 0.13, 8, "pe", "mode_b", "vdd"), ("xm12", 100, 0.5, 10, "out", "xl", "pe"), ("tap", "vdd"),
     ]
     nmos = [
-        ("tap", "vss"), ("xmi2", 0.5, 0.13, 1, "mode_b", "mode", "vss"), ("xnc", 1, 2, 1, "vcn", "vcn", "vss"),
-        ("xnp", 8, 2, 1, "vcp", "nb", "vss"), ("xnb", 16, 2, 2, "nb", "nb", "vss"),
-        ("xa4", 1, 1, 1, "an", "an", "vss"), ("xa5", 1, 1, 1, "vreg", "an", "vss"), ("tap", "vss"),
+        ("tap", "vss"), ("xmi2", 0.5, 0.13, 1, "mode_b", "mode", "vss"), ("xnc", 2, 2, 1, "vcn", "vcn", "vss"),
+        ("xnp", 5, 2, 1, "vcp", "nb", "vss"), ("xnb", 10, 2, 1, "nb", "nb", "vss"),
+        ("xa4", 2, 4, 1, "an", "an", "vss"), ("xa5", 2, 4, 1, "vreg", "an", "vss"),
+        ("xsca", 4, 0.13, 1, "cag", "mode_b", "vss"), ("xscb", 1, 0.13, 1, "cag", "mode", "vreg"), ("tap", "vss"),
         *(item for sink in "ABBABAAB" for item in (sinks[sink], ("tap", "vss"))),
-        ("xm5", 20, 1, 2, "xl", "vcn", "fl"), ("xm6", 40, 1, 4, "out", "vreg", "fr"), ("tap", "vss"),
-        ("xm13", 20, 0.13, 4, "out", "mode", "ne"), ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"),
-        ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"), ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"),
-        ("xm14", *quarter, "ne", "nb", "vss"), ("tap", "vss"), ("xswl", 60, 0.13, 6, "csl", "mode", "vss"),
+        ("xm5", 20, 1, 2, "xl", "vcnf", "fl"), ("xm6", 40, 1, 4, "out", "vreg", "fr"), ("tap", "vss"),
+        ("xm13", 20, 0.13, 4, "out", "mode", "ne"), ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"),
+        ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"), ("xswl", 60, 0.13, 6, "csl", "mode", "vss"),
         ("tap", "vss"),
     ]
+    # The fold nodes' poles set the phase margin, so fl and fr keep clear of their neighbours (None is a gap).
+    # Tail lies next to the PMOS row, so the pair's drain and source lanes run side by side the least.
     tracks = [  # net and width, from the NMOS row up
-        ("vss", 0.8), ("ne", 0.6), ("csl", 0.6), ("fl", 0.6), ("fr", 0.6), ("nb", 0.3), ("vcn", 0.3),
-        ("vreg", 0.3), ("an", 0.3), ("out", 0.8), ("xl", 0.3), ("sl", 0.6), ("sr", 0.6), ("vcp", 0.3),
-        ("at", 0.3), ("inp", 0.3), ("inn", 0.3), ("tail", 0.6), ("pe", 0.6), ("mode", 0.3), ("mode_b", 0.3),
-        ("ib", 0.3), ("vdd", 0.8),
+        ("vss", 0.8), ("ne", 0.6), ("csl", 0.6), (None, 1.0), ("fl", 0.6), (None, 1.6), ("fr", 0.6), (None, 1.0),
+        ("nb", 0.3), ("ns", 0.3), ("vcn", 0.3), ("vcnf", 0.3), ("cag", 0.3), ("vreg", 0.3), ("an", 0.3),
+        ("out", 0.8), ("xl", 0.3), ("sl", 0.6), ("sr", 0.6), ("vcp", 0.3), ("at", 0.3), ("inp", 0.3),
+        ("inn", 0.3), ("pe", 0.6), ("mode", 0.3), ("mode_b", 0.3), ("pg", 0.3), ("ib", 0.3), ("vdd", 0.8),
+        ("tail", 0.6),
     ]
     size = {
-        "regulation": 10.0,            # xca side
         "load": (60.0, 80.0, 4),       # xcsl: the schematic's three 80 um squares as four units under MIM.g
+        "segments": 4,                 # each filter resistor in straight pieces, as the replica's in slow_reset
     }
+    capacitors = [  # name, side, top plate, bottom plate, right to left from the load
+        ("xcaf", 15.0, "vreg", "vss"), ("xca", 52.0, "vreg", "cag"), ("xccn", 40.0, "vcnf", "vss"),
+        ("xcns", 40.0, "ns", "vss"), ("xcpg", 40.0, "pg", "vdd"),
+    ]
+    resistors = [  # name, kind, w, l, ends
+        ("xrpg", "rhigh", 0.5, 68.0, ("ib", "pg")), ("xrcn", "rhigh", 0.5, 68.0, ("vcn", "vcnf")),
+        ("xrns", "rppd", 1.0, 100.0, ("nb", "ns")),
+    ]
     ports = ["inp", "inn", "out", "mode", "ib", "vdd", "vss"]
     block = Block("csa_amp")
 
     # NMOS row below the channel, PMOS row above it
     edge = 1.0 + sum(width + 0.4 for _, width in tracks) + 0.8
-    block.row("nmos", nmos, 0.0, True)
-    block.row("pmos", pmos, edge, False)
+    right = max(block.row("nmos", nmos, 0.0, True), block.row("pmos", pmos, edge, False)) + 1.0
 
-    # capacitors above the PMOS row, their lanes down left of every device lane
+    # filter resistors right of both rows, outside the NWell
+    x = right + 2.0
+    for _, kind, w, length, ends in resistors:
+        count = size["segments"]
+        x = block.resistor(kind, x, edge + 0.6, w, length / count, count, ends) + 1.0
+
+    # bias and regulation capacitors left of every device lane, their lanes straight down
     bottom = edge + 12.0
-    side = size["regulation"]
-    x = -16.0
-    block.place("cmim", x, bottom, w=f"{side}u", l=f"{side}u")
-    block.lane("vreg", x + 1.5, bottom + 2.0, "TopMetal1", 1.64)
-    block.lane("vss", x + side - 1.0, bottom - 0.3, "Metal5", 1.0)
+    x = -5.5
+    for _, side, top, plate in capacitors:
+        x -= side
+        block.place("cmim", x, bottom, w=f"{side:g}u", l=f"{side:g}u")
+        block.lane(top, x + 1.5, bottom + 2.0, "TopMetal1", 1.64)
+        block.lane(plate, x + side - 1.0, bottom - 0.3, "Metal5", 1.0)
+        x -= 3.0
 
     # science load: top plates on out joined by a TopMetal1 strap, bottom plates one Metal5 plane on csl
     width, length, count = size["load"]
-    x = -2.5
+    x_load = -2.5
     for index in range(count):
-        block.place("cmim", x + index * (width + 3.0), bottom, w=f"{width}u", l=f"{length}u")
+        block.place("cmim", x_load + index * (width + 3.0), bottom, w=f"{width}u", l=f"{length}u")
     span = count * (width + 3.0) - 3.0
-    block.box("Metal5", x - 0.6, bottom - 0.6, x + span + 0.6, bottom + length + 0.6)
-    block.box("TopMetal1", x + 1.0, bottom + 1.0, x + span - 1.0, bottom + 4.0)
-    block.lane("out", x + 1.5, bottom + 2.0, "TopMetal1", 1.64)
-    block.lane("csl", x - 0.1, bottom - 0.3, "Metal5", 1.0)
+    block.box("Metal5", x_load - 0.6, bottom - 0.6, x_load + span + 0.6, bottom + length + 0.6)
+    block.box("TopMetal1", x_load + 1.0, bottom + 1.0, x_load + span - 1.0, bottom + 4.0)
+    block.lane("out", x_load + 1.5, bottom + 2.0, "TopMetal1", 1.64)
+    block.lane("csl", x_load - 0.1, bottom - 0.3, "Metal5", 1.0)
 
-    block.channel(tracks, 1.0, ports, -18.0)
+    block.channel(tracks, 1.0, ports, x - 2.0)
     return block
 
 
