@@ -21,5 +21,5 @@ tail is the track next to the PMOS row, so the pair's drain and source lanes run
 side by side for the shortest length. The wiring on fl and fr fell to about
 190 fF each, and pm_csa_cal at ff_cold rose to 55.49 deg. A tail tap now
 stands between the two inner halves, which keeps the pair A B B A about its
-centre and clears LU.a. The margin at ff_cold stays thin: the pair's strips
-alone still put about 67 fF on each fold node.
+centre and clears LU.a. The margin at ff_cold stays thin, since tail still
+puts about 67 fF on each fold node, most of it through the pair's finger strips.
