@@ -16,60 +16,62 @@ rgate gate_src on 50
 vgateb gateb_src 0 pulse({vdd} 0 2n 0.2n 0.2n 20n 40n)
 rgateb gateb_src off 50
 
-* buf, v_refi and the input-plate short
+* buf, v_refi, the input-plate short and the precharge of Cs_n
+* Their bottom plates charge from v_boot, which sits at the bottom of the range.
+vboot boot 0 0.55
 vboot_sample_0_a boot_sample_0_a 0 0.5
 vboot_sample_0_b boot_sample_0_b 0 0.510
-xboot_sample_0 boot_sample_0_a boot_sample_0_b on off vdd vss int_sc_switch wsw=6u cbw=12u
+xboot_sample_0 boot_sample_0_a boot_sample_0_b boot on off vdd vss int_sc_switch wsw=6u cbw=12u
 vboot_sample_1_a boot_sample_1_a 0 0.55
 vboot_sample_1_b boot_sample_1_b 0 0.560
-xboot_sample_1 boot_sample_1_a boot_sample_1_b on off vdd vss int_sc_switch wsw=6u cbw=12u
+xboot_sample_1 boot_sample_1_a boot_sample_1_b boot on off vdd vss int_sc_switch wsw=6u cbw=12u
 vboot_sample_2_a boot_sample_2_a 0 0.6
 vboot_sample_2_b boot_sample_2_b 0 0.610
-xboot_sample_2 boot_sample_2_a boot_sample_2_b on off vdd vss int_sc_switch wsw=6u cbw=12u
+xboot_sample_2 boot_sample_2_a boot_sample_2_b boot on off vdd vss int_sc_switch wsw=6u cbw=12u
 vboot_sample_3_a boot_sample_3_a 0 0.65
 vboot_sample_3_b boot_sample_3_b 0 0.660
-xboot_sample_3 boot_sample_3_a boot_sample_3_b on off vdd vss int_sc_switch wsw=6u cbw=12u
+xboot_sample_3 boot_sample_3_a boot_sample_3_b boot on off vdd vss int_sc_switch wsw=6u cbw=12u
 vboot_sample_4_a boot_sample_4_a 0 0.7
 vboot_sample_4_b boot_sample_4_b 0 0.710
-xboot_sample_4 boot_sample_4_a boot_sample_4_b on off vdd vss int_sc_switch wsw=6u cbw=12u
+xboot_sample_4 boot_sample_4_a boot_sample_4_b boot on off vdd vss int_sc_switch wsw=6u cbw=12u
 vboot_sample_5_a boot_sample_5_a 0 0.77
 vboot_sample_5_b boot_sample_5_b 0 0.780
-xboot_sample_5 boot_sample_5_a boot_sample_5_b on off vdd vss int_sc_switch wsw=6u cbw=12u
+xboot_sample_5 boot_sample_5_a boot_sample_5_b boot on off vdd vss int_sc_switch wsw=6u cbw=12u
 vboot_sample_6_a boot_sample_6_a 0 0.8
 vboot_sample_6_b boot_sample_6_b 0 0.810
-xboot_sample_6 boot_sample_6_a boot_sample_6_b on off vdd vss int_sc_switch wsw=6u cbw=12u
+xboot_sample_6 boot_sample_6_a boot_sample_6_b boot on off vdd vss int_sc_switch wsw=6u cbw=12u
 
 * Cf to the OTA outputs
 vboot_feedback_0_a boot_feedback_0_a 0 0.3
 vboot_feedback_0_b boot_feedback_0_b 0 0.310
-xboot_feedback_0 boot_feedback_0_a boot_feedback_0_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_0 boot_feedback_0_a boot_feedback_0_b boot_feedback_0_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_1_a boot_feedback_1_a 0 0.35
 vboot_feedback_1_b boot_feedback_1_b 0 0.360
-xboot_feedback_1 boot_feedback_1_a boot_feedback_1_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_1 boot_feedback_1_a boot_feedback_1_b boot_feedback_1_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_2_a boot_feedback_2_a 0 0.4
 vboot_feedback_2_b boot_feedback_2_b 0 0.410
-xboot_feedback_2 boot_feedback_2_a boot_feedback_2_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_2 boot_feedback_2_a boot_feedback_2_b boot_feedback_2_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_3_a boot_feedback_3_a 0 0.45
 vboot_feedback_3_b boot_feedback_3_b 0 0.460
-xboot_feedback_3 boot_feedback_3_a boot_feedback_3_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_3 boot_feedback_3_a boot_feedback_3_b boot_feedback_3_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_4_a boot_feedback_4_a 0 0.5
 vboot_feedback_4_b boot_feedback_4_b 0 0.510
-xboot_feedback_4 boot_feedback_4_a boot_feedback_4_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_4 boot_feedback_4_a boot_feedback_4_b boot_feedback_4_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_5_a boot_feedback_5_a 0 0.55
 vboot_feedback_5_b boot_feedback_5_b 0 0.560
-xboot_feedback_5 boot_feedback_5_a boot_feedback_5_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_5 boot_feedback_5_a boot_feedback_5_b boot_feedback_5_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_6_a boot_feedback_6_a 0 0.6
 vboot_feedback_6_b boot_feedback_6_b 0 0.610
-xboot_feedback_6 boot_feedback_6_a boot_feedback_6_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_6 boot_feedback_6_a boot_feedback_6_b boot_feedback_6_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_7_a boot_feedback_7_a 0 0.65
 vboot_feedback_7_b boot_feedback_7_b 0 0.660
-xboot_feedback_7 boot_feedback_7_a boot_feedback_7_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_7 boot_feedback_7_a boot_feedback_7_b boot_feedback_7_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_8_a boot_feedback_8_a 0 0.7
 vboot_feedback_8_b boot_feedback_8_b 0 0.710
-xboot_feedback_8 boot_feedback_8_a boot_feedback_8_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_8 boot_feedback_8_a boot_feedback_8_b boot_feedback_8_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 vboot_feedback_9_a boot_feedback_9_a 0 0.74
 vboot_feedback_9_b boot_feedback_9_b 0 0.750
-xboot_feedback_9 boot_feedback_9_a boot_feedback_9_b on off vdd vss int_sc_switch wsw=16u cbw=18u
+xboot_feedback_9 boot_feedback_9_a boot_feedback_9_b boot_feedback_9_a on off vdd vss int_sc_switch wsw=16u cbw=18u
 
 * Cs OTA side and OTA inputs to v_icm
 vnmos_sample_0_a nmos_sample_0_a 0 0.3

@@ -1,11 +1,11 @@
 * Bias: current mirrors from the 10 uA input and the filtered references
 
-.subckt bias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss
+.subckt bias ibias bypass v_rst v_ls v_refi v_boot v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss
 
 * input diode and 10 uA sinks for the blocks
 xnd ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn1 ib_csa ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xn2 ib_buf ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn2 ib_buf ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 20 uA, the buffer's gate line recovers fast
 xn3 ib_ota ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn4 ib_rep ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -46,6 +46,14 @@ xc6 v_cm vss cap_cmim w=82u l=82u
 
 * v_refi: the buffer's follower at 3/20 scale, gate on v_ls, so it tracks the baseline
 xp5 v_refi pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u
-xmf vss v_ls v_refi v_refi sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u
+xmf vss v_ls v_refi v_refi sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
+xc7 v_refi vss cap_cmim w=84u l=84u $ 10.6 pF against the sampling kicks
+
+* v_boot: the same replica at 3/20 scale for the bootstrap capacitors' bottom
+* plates and the precharge of Cs_n, which draw about 0.5 pC a period from it
+* while the integrator runs
+xp6 v_boot pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u $ 30 uA, above the 26 uA that the plates draw
+xmb vss v_ls v_boot v_boot sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
+xc8 v_boot vss cap_cmim w=60u l=60u $ 5.4 pF, a 45 mV dip at each closing
 
 .ends bias
