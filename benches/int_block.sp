@@ -28,6 +28,8 @@ rcm cm_src v_cm 104k
 ccm v_cm 0 10p
 vrefi refi_src 0 0.55
 rrefi refi_src v_refi 1k
+vboot boot_src 0 0.55
+rboot boot_src v_boot 1k
 
 * buf: baseline 0.55 V, 0.77 V from period 7.5 until the next crossing's reset
 vbuf buf_src 0 pwl(0 0.55 {7.5*period} 0.55 {7.5*period+1n} 0.77 {16.2*period} 0.77 {16.2*period+1n} 0.55)
@@ -43,7 +45,7 @@ virst irst_src 0 pwl(0 {vdd} {2*period-0.2n} {vdd} {2*period} 0 {16.5*period} 0 
 rirst irst_src irst 50
 
 * integrator, children placed here to reach the OTA input and supply
-xsc buf v_refi v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd_sc vss int_sc
+xsc buf v_refi v_boot v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd_sc vss int_sc
 vos ip ip_ota {vos}
 xota ip_ota in out_p out_n phi1 phi2 irst v_cm ib vdd_ota vss int_ota
 
@@ -54,11 +56,12 @@ cload_n out_n 0 1p
 * The switched-capacitor CMFB has no DC operating point. At time zero these
 * keepers set the state its refresh reaches, then carry no current.
 bkeep1 0 xota.ctrl1 i={(0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)-v(xota.ctrl1))/1e6*(time<1e-12 ? 1 : 0)}
-bkeep2 0 xota.ctrl2 i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.ctrl2))/1e6*(time<1e-12 ? 1 : 0)}
+bkeep2p 0 xota.g_p i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.g_p))/1e6*(time<1e-12 ? 1 : 0)}
+bkeep2n 0 xota.g_n i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.g_n))/1e6*(time<1e-12 ? 1 : 0)}
 .nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
 
 .control
-save v(out_p) v(out_n) v(ip) v(in) i(vdd_ota) i(vdd_sc)
+save v(out_p) v(out_n) v(ip) v(in) i(vdd_ota) i(vdd_sc) v(xota.g_p) v(xota.g_n) v(xota.x_p) v(xota.x_n)
 tran 20p 319.882n
 let diff=v(out_p)-v(out_n)
 let cm=0.5*(v(out_p)+v(out_n))

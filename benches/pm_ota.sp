@@ -15,6 +15,8 @@
 .param state2=0
 .param vac=1
 .param iac=0
+.param aopen=0
+.param copen=1e-18
 * A held state leaves the refresh capacitors and both plates of Cs on open
 * switches. rshunt gives those nodes 1 nS, which a 1 pF node outweighs above
 * 200 Hz, so that Newton sees no floating node.
@@ -35,6 +37,8 @@ rcm cm_src v_cm 104k
 ccm v_cm 0 10p
 vrefi refi_src 0 0.55
 rrefi refi_src v_refi 1k
+vboot boot_src 0 0.55
+rboot boot_src v_boot 1k
 vbuf buf_src 0 0.55
 rbuf buf_src buf 1k
 
@@ -47,8 +51,12 @@ virst irst_src 0 0
 rirst irst_src irst 50
 
 * integrator with the loop cut at the OTA outputs
-xsc buf v_refi v_icm v_cm phi1 phi2 irst load_p load_n ip in vdd vss int_sc
-xota ip in drive_p drive_n phi1 phi2 irst v_cm ib vdd vss int_ota
+xsc buf v_refi v_boot v_icm v_cm phi1 phi2 irst load_p load_n ip in vdd vss int_sc
+xota ipg ing drive_p drive_n phi1 phi2 irst v_cm ib vdd vss int_ota
+vopen_p ipg ip dc 0 ac {aopen}
+vopen_n ing in dc 0 ac {aopen} 180
+copen_p ip 0 {copen}
+copen_n in 0 {copen}
 vinj_p drive_p load_p dc 0 ac {vac}
 vinj_n drive_n load_n dc 0 ac {vac} 180
 iinj_p 0 load_p dc 0 ac {iac}
@@ -73,7 +81,8 @@ lservo_n servo_n in 1g
 bkeep1 keep1 0 v=0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)
 lkeep1 keep1 xota.ctrl1 1g
 bkeep2 keep2 0 v=0.5*(v(load_p)+v(load_n))-v(v_cm)+v(ib)
-lkeep2 keep2 xota.ctrl2 1g
+lkeep2p keep2 xota.g_p 1g
+lkeep2n keep2 xota.g_n 1g
 
 * bootstrap capacitors charged to vdd
 bboot_7p boot_7p 0 v=v(xsc.xs7_p.bot)+vdd
@@ -86,6 +95,8 @@ bboot_1p boot_1p 0 v=v(xsc.xs1_p.bot)+vdd
 lboot_1p boot_1p xsc.xs1_p.top 1g
 bboot_1n boot_1n 0 v=v(xsc.xs1_n.bot)+vdd
 lboot_1n boot_1n xsc.xs1_n.top 1g
+bboot_8 boot_8 0 v=v(xsc.xs8.bot)+vdd
+lboot_8 boot_8 xsc.xs8.top 1g
 
 * bootstrapped gates
 * The gate loop of a bootstrapped switch has two DC solutions, and with four
@@ -95,13 +106,15 @@ bgate_7p gate_7p 0 v=v(xsc.cfo_p)+vdd
 lgate_7p gate_7p xsc.xs7_p.gate 1g
 bgate_7n gate_7n 0 v=v(xsc.cfo_n)+vdd
 lgate_7n gate_7n xsc.xs7_n.gate 1g
-bgate_1p gate_1p 0 v={state1}*(v(buf)+vdd)
+bgate_1p gate_1p 0 v={state1}*(v(v_boot)+vdd)
 lgate_1p gate_1p xsc.xs1_p.gate 1g
-bgate_1n gate_1n 0 v={state1}*(v(v_refi)+vdd)
+bgate_1n gate_1n 0 v={state1}*(v(v_boot)+vdd)
 lgate_1n gate_1n xsc.xs1_n.gate 1g
-bgate_2 gate_2 0 v={state2}*(v(xsc.csi_n)+vdd)
+bgate_8 gate_8 0 v=0
+lgate_8 gate_8 xsc.xs8.gate 1g
+bgate_2 gate_2 0 v={state2}*(v(v_boot)+vdd)
 lgate_2 gate_2 xsc.xs2.gate 1g
-.nodeset v(load_p)=0.52 v(load_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
+.nodeset v(load_p)=0.52 v(load_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36 v(ip)=0.35 v(in)=0.35 v(xota.tail)=0.85
 
 .control
 set worst = 999
@@ -160,6 +173,27 @@ foreach index 1 2 3
     echo "pm_{$state} not measured, the loop gain does not cross 0 dB"
     set measured = 0
   end
+end
+
+* OTA alone into its loads, in the hold state
+alterparam state1=0
+alterparam state2=0
+alterparam vac=0
+alterparam iac=0
+alterparam aopen=1
+alterparam copen=1
+reset
+ac dec 40 10k 3g
+let adb = db((v(drive_p)-v(drive_n))/2)
+let afirst = adb[0]
+let alast = adb[length(adb)-1]
+echo "ota_gain_db = $&afirst"
+if afirst > 0 and alast < 0
+  meas ac ugb when adb=0
+  let ota_ugb_mhz = ugb/1e6
+  echo "ota_ugb_mhz = $&ota_ugb_mhz"
+else
+  echo "ota_ugb_mhz not measured"
 end
 
 if $measured = 1

@@ -14,7 +14,7 @@
 .param vdd=1.2
 .param period=19.27n
 .param crossing={16*period}
-.options method=gear reltol=1e-4 num_threads=1 rshunt=1e12
+.options method=gear reltol=1e-4 num_threads=1 rshunt=1e12 itl1=1000 itl6=1000
 
 * supply and bias current as in the channel benches
 vdd vdd 0 {vdd}
@@ -29,9 +29,12 @@ rcsa csa_src csa_out 200
 xsci csa_out vss cap_cmim w=25.6u l=25.6u $ the SAR's 1 pF on out_sci
 
 * phases through 50 Ohm with 0.2 ns edges, repeated every crossing
-vls ls_src 0 pwl(0 0 0.1n {vdd} {1.5*period} {vdd} {1.5*period+0.2n} 0 {crossing} 0) r=0
+* The run starts inside LS and IRST, so that the operating point puts the
+* follower's gate on v_ls and the integrator in its reset. IRST starts with
+* the crossing here, half a period early, which the references do not see.
+vls ls_src 0 pwl(0 {vdd} {1.5*period} {vdd} {1.5*period+0.2n} 0 {crossing-0.2n} 0 {crossing} {vdd}) r=0
 rls ls_src ls 50
-virst irst_src 0 pwl(0 0 {0.5*period} 0 {0.5*period+0.2n} {vdd} {2*period-0.2n} {vdd} {2*period} 0 {crossing} 0) r=0
+virst irst_src 0 pwl(0 {vdd} {2*period-0.2n} {vdd} {2*period} 0 {crossing-0.2n} 0 {crossing} {vdd}) r=0
 rirst irst_src irst 50
 vphi1 phi1_src 0 pwl(0 0 {8*period} 0 {8*period+0.25n} 0 {8*period+0.45n} {vdd} {8.5*period-0.65n} {vdd} {8.5*period-0.45n} 0
 + {9*period+0.25n} 0 {9*period+0.45n} {vdd} {9.5*period-0.65n} {vdd} {9.5*period-0.45n} 0
@@ -69,8 +72,10 @@ xdrep ib_rep ib_rep vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=1
 * The switched-capacitor CMFB has no DC operating point. At time zero these
 * keepers set the state its refresh reaches, then carry no current.
 bkeep1 0 xota.ctrl1 i={(0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)-v(xota.ctrl1))/1e6*(time<1e-12 ? 1 : 0)}
-bkeep2 0 xota.ctrl2 i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib_ota)-v(xota.ctrl2))/1e6*(time<1e-12 ? 1 : 0)}
-.nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
+bkeep2p 0 xota.g_p i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib_ota)-v(xota.g_p))/1e6*(time<1e-12 ? 1 : 0)}
+bkeep2n 0 xota.g_n i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib_ota)-v(xota.g_n))/1e6*(time<1e-12 ? 1 : 0)}
+.nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.4 v(xota.x_n)=0.4 v(ip)=0.33 v(in)=0.33 v(xota.tail)=0.78
++ v(xota.g_p)=0.6 v(xota.g_n)=0.6 v(xota.ctrl1)=0.42 v(xota.zc_p)=0.4 v(xota.zc_n)=0.4
 
 .control
 save v(buf) v(v_refi) v(v_boot) v(out_p) v(out_n) v(v_ls) v(xbuf.gn) v(csa_out)

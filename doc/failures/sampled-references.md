@@ -1,0 +1,26 @@
+# Sampled references pulled by the integrator
+
+## What we saw
+In the first build each PHI1 pulled `v_refi` from 0.56 V to about 0.17 V (tt).
+With the bootstrap capacitors' bottom plates moved to a replica node and
+10.6 pF on `v_refi`, the error on `v_refi` at the end of PHI1 still changed by
+4.9 mV, 2.1 % of the full-scale step on `buf`, between an empty and a
+full-scale crossing (ref_sample bench, tt, schematic).
+
+## Cause
+Two charges. The bootstrap capacitor of each switch took 0.12 pC from the
+node it switched when it closed, a constant kick. The second moves with the
+signal: PHI2 shorts the input plates of the two Cs, so at the next PHI1 the
+`v_refi` plate starts from the mean of `buf` and `v_refi` and draws
+Cs(buf - v_refi)/2 from `v_refi`, about 33 fC at full scale. The 30 uA
+follower must supply the mean of that current, which leaves an offset of a few
+millivolts whatever capacitor sits on the node.
+
+## Fix
+The bottom plates of the bootstrap capacitors on `buf`, `v_refi` and the
+input-plate short charge from `v_boot`, a replica of the buffer's baseline in
+the bias block. In the first nanosecond of PHI1 a precharge switch puts the
+`v_refi` plate of Cs on `v_boot` as well, and the `v_refi` switch closes only
+after it, so `v_refi` gives up only the charge between the two replicas. The
+change of the end-of-PHI1 error is now below 0.1 % of full scale on both nodes
+(ref_sample bench, see the table in the hand-back of this change).
