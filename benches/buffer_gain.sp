@@ -29,7 +29,7 @@ xsci csa_out vss cap_cmim w=25.6u l=25.6u $ the SAR's 1 pF on out_sci
 vls ls_src 0 pwl(0 {vdd} {step} {vdd} {step+0.2n} 0)
 rls ls_src ls 50
 
-xbias ibias bypass v_rst v_ls v_refi v_boot v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss bias
+xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss bias
 xbuf csa_out buf ls v_ls ib_buf vdd vss buffer
 * the integrator's two sampling capacitors' worth on buf, idle
 xload buf vss cap_cmim w=20u l=20u

@@ -30,6 +30,8 @@ vrefi refi_src 0 0.55
 rrefi refi_src v_refi 1k
 vboot boot_src 0 0.55
 rboot boot_src v_boot 1k
+vpre pre_src 0 0.55
+rpre pre_src v_pre 1k
 
 * buf: baseline 0.55 V, 0.77 V from period 7.5 until the next crossing's reset
 vbuf buf_src 0 pwl(0 0.55 {7.5*period} 0.55 {7.5*period+1n} 0.77 {16.2*period} 0.77 {16.2*period+1n} 0.55)
@@ -45,7 +47,7 @@ virst irst_src 0 pwl(0 {vdd} {2*period-0.2n} {vdd} {2*period} 0 {16.5*period} 0 
 rirst irst_src irst 50
 
 * integrator, children placed here to reach the OTA input and supply
-xsc buf v_refi v_boot v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd_sc vss int_sc
+xsc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd_sc vss int_sc
 vos ip ip_ota {vos}
 xota ip_ota in out_p out_n phi1 phi2 irst v_cm ib vdd_ota vss int_ota
 

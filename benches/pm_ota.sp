@@ -39,6 +39,8 @@ vrefi refi_src 0 0.55
 rrefi refi_src v_refi 1k
 vboot boot_src 0 0.55
 rboot boot_src v_boot 1k
+vpre pre_src 0 0.55
+rpre pre_src v_pre 1k
 vbuf buf_src 0 0.55
 rbuf buf_src buf 1k
 
@@ -51,7 +53,7 @@ virst irst_src 0 0
 rirst irst_src irst 50
 
 * integrator with the loop cut at the OTA outputs
-xsc buf v_refi v_boot v_icm v_cm phi1 phi2 irst load_p load_n ip in vdd vss int_sc
+xsc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst load_p load_n ip in vdd vss int_sc
 xota ipg ing drive_p drive_n phi1 phi2 irst v_cm ib vdd vss int_ota
 vopen_p ipg ip dc 0 ac {aopen}
 vopen_n ing in dc 0 ac {aopen} 180
@@ -114,7 +116,8 @@ bgate_8 gate_8 0 v=0
 lgate_8 gate_8 xsc.xs8.gate 1g
 bgate_2 gate_2 0 v={state2}*(v(v_boot)+vdd)
 lgate_2 gate_2 xsc.xs2.gate 1g
-.nodeset v(load_p)=0.52 v(load_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36 v(ip)=0.35 v(in)=0.35 v(xota.tail)=0.85
+.nodeset v(load_p)=0.52 v(load_n)=0.52 v(xota.x_p)=0.4 v(xota.x_n)=0.4 v(ip)=0.35 v(in)=0.35 v(xota.tail)=0.78
++ v(xota.g_p)=0.6 v(xota.g_n)=0.6 v(xota.ctrl1)=0.42 v(xota.zc_p)=0.4 v(xota.zc_n)=0.4
 
 .control
 set worst = 999

@@ -59,9 +59,9 @@ vbypass bypass_src 0 pwl(0 {vdd} {crossing} {vdd} {crossing+0.2n} 0)
 rbypass bypass_src bypass 50
 
 * the blocks, loaded as in the channel
-xbias ibias bypass v_rst v_ls v_refi v_boot v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss bias
+xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss bias
 xbuf csa_out buf ls v_ls ib_buf vdd vss buffer
-xsc buf v_refi v_boot v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd vss int_sc
+xsc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd vss int_sc
 xota ip in out_p out_n phi1 phi2 irst v_cm ib_ota vdd vss int_ota
 xcp out_p vss cap_cmim w=25.6u l=25.6u $ SAR sampling arrays
 xcn out_n vss cap_cmim w=25.6u l=25.6u
@@ -78,7 +78,7 @@ bkeep2n 0 xota.g_n i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib_ota)-v(xota.g_n))/1e
 + v(xota.g_p)=0.6 v(xota.g_n)=0.6 v(xota.ctrl1)=0.42 v(xota.zc_p)=0.4 v(xota.zc_n)=0.4
 
 .control
-save v(buf) v(v_refi) v(v_boot) v(out_p) v(out_n) v(v_ls) v(xbuf.gn) v(csa_out)
+save v(buf) v(v_refi) v(v_boot) v(v_pre) v(out_p) v(out_n)
 tran 20p 925n
 let T = 19.27e-9
 let X = 16*T

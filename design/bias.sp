@@ -1,6 +1,6 @@
 * Bias: current mirrors from the 10 uA input and the filtered references
 
-.subckt bias ibias bypass v_rst v_ls v_refi v_boot v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss
+.subckt bias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss
 
 * input diode and 10 uA sinks for the blocks
 xnd ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -13,15 +13,19 @@ xn4 ib_rep ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xn5 pd ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* v_rst: 50 uA in five of the reset replica's resistors
-* rppd moves 10 % with its corner where rhigh moves 25 %. The low source
-* resistance charges the 20 pF within the bypass (0.13 us).
-xp1 vr0 pd vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
-xr1a vr0 vss vss rppd w=1u l=133u
-xr1b vr0 vss vss rppd w=1u l=133u
-xr1c vr0 vss vss rppd w=1u l=133u
-xr1d vr0 vss vss rppd w=1u l=133u
-xr1e vr0 vss vss rppd w=1u l=133u
+* v_rst: 5 uA in two of the reset replica's resistors, then a follower
+* rppd moves 10 % with its corner where rhigh moves 25 %. The diode above the
+* resistors lifts the follower's gate by its own gate-source voltage, so the
+* follower, at the same current density and source level, gives back vr1. It
+* sources what the 20 pF needs at start-up and settles the last millivolts
+* through about 7 kOhm, within the bypass.
+xp1 vg1 pd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
+xd1 vg1 vg1 vr1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level-shift diode, body to ground like the follower
+xr1a vr1 vr1b vss rppd w=1u l=133u
+xr1b vr1b vss vss rppd w=1u l=133u
+xf1 vdd vg1 vr0 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ follower
+xs1 vr0 ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA sink
+cw_vr0 vr0 vss 10f $ wire estimate
 * 2 MOhm and 20 pF, corner near 4 kHz
 xr2 vr0 v_rst vss rhigh w=0.5u l=676u
 xc2 v_rst vss cap_cmim w=115u l=115u
@@ -38,9 +42,9 @@ xb4 vl0 bypass v_ls vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * integrator's switched capacitors
 * A fraction of the supply keeps the OTA's tail and its output swing in place at
 * 1.08 V, where a current in a resistor moves 25 % with the resistor corner.
-xr5 vdd v_cm vss rhigh w=1u l=11.9u
-xr6 v_cm v_icm vss rhigh w=1u l=3.0u
-xr7 v_icm vss vss rhigh w=1u l=6.1u
+xr5 vdd v_cm vss rhigh w=1u l=33.3u $ 15 uA in all
+xr6 v_cm v_icm vss rhigh w=1u l=8.4u
+xr7 v_icm vss vss rhigh w=1u l=17.1u
 xc5 v_icm vss cap_cmim w=82u l=82u
 xc6 v_cm vss cap_cmim w=82u l=82u
 
@@ -55,5 +59,13 @@ xc7 v_refi vss cap_cmim w=84u l=84u $ 10.6 pF against the sampling kicks
 xp6 v_boot pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u $ 30 uA, above the 26 uA that the plates draw
 xmb vss v_ls v_boot v_boot sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
 xc8 v_boot vss cap_cmim w=60u l=60u $ 5.4 pF, a 45 mV dip at each closing
+
+* v_pre: a third replica, loaded only by the precharge of Cs_n
+* The bottom plates make v_boot sag by about 15 mV over the integrating periods,
+* and by 5 mV less in a full-scale crossing; a precharge from there left that
+* difference on v_refi (0.15 % of full scale, ref_sample bench, tt).
+xp7 v_pre pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA
+xmp vss v_ls v_pre v_pre sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ the density of the buffer and of v_refi
+xc9 v_pre vss cap_cmim w=60u l=60u $ 5.4 pF, about 6 mV for a full-scale precharge
 
 .ends bias

@@ -92,7 +92,7 @@ xcs2_pp g_p op cap_cmim w=11.5u l=11.5u $ 0.2 pF sense, from op to the gate of m
 xcs2_pn g_p on cap_cmim w=11.5u l=11.5u $ 0.2 pF sense, from on to the gate of mup_p
 xcs2_np g_n op cap_cmim w=11.5u l=11.5u $ 0.2 pF sense, from op to the gate of mup_n
 xcs2_nn g_n on cap_cmim w=11.5u l=11.5u $ 0.2 pF sense, from on to the gate of mup_n
-xcr2_pp ra2_pp rb2_pp cap_cmim w=4u l=4u $ 24 fF refresh
+xcr2_pp ra2_pp rb2_pp cap_cmim w=5.8u l=5.8u $ 50 fF refresh, 9 % of the gate node a period, so a start from any state settles within ten crossings
 xms2an_pp ra2_pp phi1 v_cm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2ap_pp ra2_pp phi1_b v_cm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2bn_pp rb2_pp phi1 ib vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -101,7 +101,7 @@ xms2cn_pp ra2_pp phi2 op vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 xms2cp_pp ra2_pp phi2_b op vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2dn_pp rb2_pp phi2 g_p vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2dp_pp rb2_pp phi2_b g_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcr2_pn ra2_pn rb2_pn cap_cmim w=4u l=4u $ 24 fF refresh
+xcr2_pn ra2_pn rb2_pn cap_cmim w=5.8u l=5.8u $ 50 fF refresh, 9 % of the gate node a period, so a start from any state settles within ten crossings
 xms2an_pn ra2_pn phi1 v_cm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2ap_pn ra2_pn phi1_b v_cm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2bn_pn rb2_pn phi1 ib vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -110,7 +110,7 @@ xms2cn_pn ra2_pn phi2 on vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 xms2cp_pn ra2_pn phi2_b on vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2dn_pn rb2_pn phi2 g_p vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2dp_pn rb2_pn phi2_b g_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcr2_np ra2_np rb2_np cap_cmim w=4u l=4u $ 24 fF refresh
+xcr2_np ra2_np rb2_np cap_cmim w=5.8u l=5.8u $ 50 fF refresh, 9 % of the gate node a period, so a start from any state settles within ten crossings
 xms2an_np ra2_np phi1 v_cm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2ap_np ra2_np phi1_b v_cm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2bn_np rb2_np phi1 ib vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -119,7 +119,7 @@ xms2cn_np ra2_np phi2 op vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 xms2cp_np ra2_np phi2_b op vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2dn_np rb2_np phi2 g_n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2dp_np rb2_np phi2_b g_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcr2_nn ra2_nn rb2_nn cap_cmim w=4u l=4u $ 24 fF refresh
+xcr2_nn ra2_nn rb2_nn cap_cmim w=5.8u l=5.8u $ 50 fF refresh, 9 % of the gate node a period, so a start from any state settles within ten crossings
 xms2an_nn ra2_nn phi1 v_cm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2ap_nn ra2_nn phi1_b v_cm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2bn_nn rb2_nn phi1 ib vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -23,13 +23,15 @@ xswitch b gate a vss sg13_lv_nmos w={wsw} l=0.13u ng=2 as={wsw*0.34e-6} ad={wsw*
 * v_cm with its output plates cut off from the OTA, so the OTA drives only its
 * output load during the reset. The OTA outputs op and on are the block outputs.
 * v_boot, a replica of the buffer's baseline, charges the bottom plates of the
-* bootstrap capacitors on buf, v_refi and the input-plate short.
-.subckt int_sc buf v_refi v_boot v_icm v_cm phi1 phi2 irst op on ip in vdd vss
+* bootstrap capacitors on buf, v_refi and the input-plate short, and v_pre,
+* another replica, precharges the v_refi plate of Cs.
+.subckt int_sc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst op on ip in vdd vss
 
 * wire estimates, 0.1 fF/um
 cw_buf buf vss 15f $ 150 um from the buffer
 cw_refi v_refi vss 15f $ 150 um from the bias block
-cw_boot v_boot vss 20f $ 200 um, three switches
+cw_boot v_boot vss 20f $ 200 um, four switches
+cw_pre v_pre vss 15f $ 150 um from the bias block
 cw_phi1 phi1 vss 10f $ 100 um from the sequencer's driver to the local inverters
 cw_phi2 phi2 vss 10f
 cw_irst irst vss 10f
@@ -80,7 +82,7 @@ xminv_ir_d4_n ir_d4 ir_b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 xminv_ir_d4_p ir_d4 ir_b3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * late phase for the v_refi switch
-* Cs_n first takes its charge from v_boot through the precharge switch and only
+* Cs_n first takes its charge from v_pre through the precharge switch and only
 * then closes onto v_refi, so v_refi gives up the few femtocoulombs between the
 * two replicas in place of Cs(buf - v_refi)/2, which moved with the signal.
 * The late phase rises about 1 ns after p1_d4 but falls with it, so the v_refi
@@ -115,7 +117,7 @@ xcf_n ip cfo_n cap_cmim w=28.23u l=28.23u
 * sampling, phi1
 xs1_p buf csi_p v_boot p1_d4 p1_b3 vdd vss int_sc_switch wsw=6u cbw=12u $ 0.55 to 0.77 V, under 400 Ohm at ss_cold
 xs1_n v_refi csi_n v_boot p1_l p1_lb vdd vss int_sc_switch wsw=6u cbw=12u $ late phase
-xs8 v_boot csi_n v_boot p1_pre p1_preb vdd vss int_sc_switch wsw=6u cbw=12u $ precharge of Cs_n
+xs8 v_pre csi_n v_boot p1_pre p1_preb vdd vss int_sc_switch wsw=6u cbw=12u $ precharge of Cs_n
 xms3_p cso_p p1_d2 v_icm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.35 V, about 1.2 kOhm at ss_cold
 xms3_n cso_n p1_d2 v_icm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -23,3 +23,33 @@ capacitors from any earlier state, and a fixed 20 uA sink on each output pulls
 down whatever the first stage does. v_icm and v_cm are now 29 % and 43 % of the
 supply. The full-scale output is now 0.409 to 0.532 V over the five corners
 (function bench, schematic), with the output common mode at 0.46 to 0.56 V.
+
+# Integrator output common mode drifting through the crossing
+
+## What we saw
+In the first build the integrator's output common mode climbed about 0.1 V
+over an empty crossing in the channel, which left the positive output near
+0.75 V at full scale. In the block run the outputs sat at 0.11 V through IRST,
+fell in common mode to 0.28 V when IRST ended, and then climbed back to
+0.45 V by period 8 and 0.51 V at the end (int_block, tt, schematic).
+
+## Cause
+In IRST the second-stage CMFB parked its sense capacitors on `v_cm` and nothing
+held the outputs, which ran low. When IRST ended, Cf came back charged to
+`v_cm` against outputs 0.4 V lower and pulled the floating inputs down to
+0.12 V, and the common-mode loops took the whole crossing to recover. A second
+loop made it worse: with the inputs floating, Cf carries the output common
+mode onto them, the tail's current follows the input common mode, the
+first-stage output common mode follows the tail, and the drivers move the
+output the same way. With the first class AB cut this loop had a gain near one
+and drifted the outputs 0.19 V down over the release (int_block, tt).
+
+## Fix
+The class AB second stage senses the output common mode on the PMOS gates
+through capacitors that stay on the outputs in every phase, so the outputs
+stay near `v_cm` in IRST and no charge moves when Cf returns. The tail is a
+long device fed from its own diode, and the first-stage CMFB is no longer
+reset in IRST, which had left a step at its end. The output common mode now
+stays at 0.515 V through the release and ends at 0.562 V after a full-scale
+crossing, within 50 mV of `v_cm` (int_block, tt, schematic); the corners are in
+the hand-back of this change.

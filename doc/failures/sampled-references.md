@@ -20,7 +20,12 @@ millivolts whatever capacitor sits on the node.
 The bottom plates of the bootstrap capacitors on `buf`, `v_refi` and the
 input-plate short charge from `v_boot`, a replica of the buffer's baseline in
 the bias block. In the first nanosecond of PHI1 a precharge switch puts the
-`v_refi` plate of Cs on `v_boot` as well, and the `v_refi` switch closes only
-after it, so `v_refi` gives up only the charge between the two replicas. The
-change of the end-of-PHI1 error is now below 0.1 % of full scale on both nodes
-(ref_sample bench, see the table in the hand-back of this change).
+`v_refi` plate of Cs on `v_pre`, a second replica, and the `v_refi` switch
+closes only after it, so `v_refi` gives up only the charge between the two
+replicas.
+
+A first cut precharged from `v_boot`. The bottom plates draw about 24 uA from
+it while the integrator runs, so it sagged by 15 mV, 5 mV less in a full-scale
+crossing, and `v_refi` took that difference: 0.15 % of full scale at tt and
+0.16 % at ss_cold (ref_sample bench, schematic). `v_pre` carries only the
+precharge.
