@@ -13,17 +13,18 @@ xn4 ib_rep ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xn5 pd ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* v_rst: 5 uA in two of the reset replica's resistors, then a follower
+* v_rst: 5 uA in two resistors like the reset replica's, then a follower
 * rppd moves 10 % with its corner where rhigh moves 25 %. The diode above the
 * resistors lifts the follower's gate by its own gate-source voltage, so the
-* follower, at the same current density and source level, gives back vr1. It
+* follower, at the same current and source level, gives back vr1 and 15 to 28 mV
+* more, for which the resistors are 6 % shorter than the replica's. It
 * sources what the 20 pF needs at start-up and settles the last millivolts
 * through about 7 kOhm, within the bypass.
-xp1 vg1 pd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
-xd1 vg1 vg1 vr1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level-shift diode, body to ground like the follower
-xr1a vr1 vr1b vss rppd w=1u l=133u
-xr1b vr1b vss vss rppd w=1u l=133u
-xf1 vdd vg1 vr0 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ follower
+xp1 vg1 pd vdd vdd sg13_lv_pmos w=1.85u l=1u ng=1 as=0.63p ad=0.63p ps=4.38u pd=4.38u $ 5 uA at its lower drain-source voltage
+xd1 vg1 vg1 vr1 vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ level-shift diode, body to ground like the follower
+xr1a vr1 vr1b vss rppd w=1u l=125u
+xr1b vr1b vss vss rppd w=1u l=125u
+xf1 vdd vg1 vr0 vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ follower, weak inversion so that the unequal drain voltages of the two 5 uA sources move it little
 xs1 vr0 ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA sink
 cw_vr0 vr0 vss 10f $ wire estimate
 * 2 MOhm and 20 pF, corner near 4 kHz
@@ -53,19 +54,21 @@ xp5 v_refi pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd
 xmf vss v_ls v_refi v_refi sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
 xc7 v_refi vss cap_cmim w=84u l=84u $ 10.6 pF against the sampling kicks
 
-* v_boot: the same replica at 3/20 scale for the bootstrap capacitors' bottom
+* v_boot: the same replica at 1/10 scale for the bootstrap capacitors' bottom
 * plates and the precharge of Cs_n, which draw about 0.5 pC a period from it
 * while the integrator runs
-xp6 v_boot pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u $ 30 uA, above the 26 uA that the plates draw
-xmb vss v_ls v_boot v_boot sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
+xp6 v_boot pd vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 20 uA; it sags while the plates draw 24 uA, which only raises the switches' resistance
+xmb vss v_ls v_boot v_boot sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=35.4u pd=35.4u
 xc8 v_boot vss cap_cmim w=60u l=60u $ 5.4 pF, a 45 mV dip at each closing
 
 * v_pre: a third replica, loaded only by the precharge of Cs_n
 * The bottom plates make v_boot sag by about 15 mV over the integrating periods,
 * and by 5 mV less in a full-scale crossing; a precharge from there left that
-* difference on v_refi (0.15 % of full scale, ref_sample bench, tt).
-xp7 v_pre pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA
-xmp vss v_ls v_pre v_pre sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ the density of the buffer and of v_refi
-xc9 v_pre vss cap_cmim w=60u l=60u $ 5.4 pF, about 6 mV for a full-scale precharge
+* difference on v_refi (0.15 % of full scale, ref_sample bench, tt). v_pre
+* takes the mean of the precharge current, up to 1.7 uA at full scale, and
+* moves by that over its gm; at 10 uA that was 10 mV and 0.24 % on v_refi.
+xp7 v_pre pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u $ 30 uA
+xmp vss v_ls v_pre v_pre sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u $ a copy of v_refi's follower, so the two match
+xc9 v_pre vss cap_cmim w=60u l=60u $ 5.4 pF
 
 .ends bias
