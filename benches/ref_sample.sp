@@ -75,6 +75,7 @@ bkeep1 0 xota.ctrl1 i={(0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)-v(
 bkeep2p 0 xota.g_p i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib_ota)-v(xota.g_p))/1e6*(time<1e-12 ? 1 : 0)}
 bkeep2n 0 xota.g_n i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib_ota)-v(xota.g_n))/1e6*(time<1e-12 ? 1 : 0)}
 .nodeset v(xbias.vg1)=0.8 v(xbias.vr1)=0.35 v(xbias.vr0)=0.35 v(v_rst)=0.35 v(v_ls)=0.05 v(v_refi)=0.55 v(v_pre)=0.55 v(v_boot)=0.55 v(buf)=0.55 v(ibias)=0.45
++ v(ib_csa)=0.55 v(ib_rep)=0.55 v(ib_buf)=0.55 v(ib_ota)=0.55
 + v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.4 v(xota.x_n)=0.4 v(ip)=0.33 v(in)=0.33 v(xota.tail)=0.78
 + v(xota.g_p)=0.6 v(xota.g_n)=0.6 v(xota.ctrl1)=0.42 v(xota.zc_p)=0.4 v(xota.zc_n)=0.4
 

@@ -51,14 +51,14 @@ xc6 v_cm vss cap_cmim w=82u l=82u
 
 * v_refi: the buffer's follower at 3/20 scale, gate on v_ls, so it tracks the baseline
 xp5 v_refi pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u
-xmf vss v_ls v_refi v_refi sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
+xmf vss v_ls v_refi v_refi sg13_lv_pmos w=48u l=0.5u ng=8 as=16.3p ad=16.3p ps=101u pd=101u $ weak inversion for gm, at the buffer's density
 xc7 v_refi vss cap_cmim w=84u l=84u $ 10.6 pF against the sampling kicks
 
 * v_boot: the same replica at 1/10 scale for the bootstrap capacitors' bottom
 * plates and the precharge of Cs_n, which draw about 0.5 pC a period from it
 * while the integrator runs
 xp6 v_boot pd vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 20 uA; it sags while the plates draw 24 uA, which only raises the switches' resistance
-xmb vss v_ls v_boot v_boot sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=35.4u pd=35.4u
+xmb vss v_ls v_boot v_boot sg13_lv_pmos w=32u l=0.5u ng=8 as=10.9p ad=10.9p ps=70.8u pd=70.8u
 xc8 v_boot vss cap_cmim w=60u l=60u $ 5.4 pF, a 45 mV dip at each closing
 
 * v_pre: a third replica, loaded only by the precharge of Cs_n
@@ -68,7 +68,7 @@ xc8 v_boot vss cap_cmim w=60u l=60u $ 5.4 pF, a 45 mV dip at each closing
 * takes the mean of the precharge current, up to 1.7 uA at full scale, and
 * moves by that over its gm; at 10 uA that was 10 mV and 0.24 % on v_refi.
 xp7 v_pre pd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u $ 30 uA
-xmp vss v_ls v_pre v_pre sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u $ a copy of v_refi's follower, so the two match
-xc9 v_pre vss cap_cmim w=60u l=60u $ 5.4 pF
+xmp vss v_ls v_pre v_pre sg13_lv_pmos w=48u l=0.5u ng=8 as=16.3p ad=16.3p ps=101u pd=101u $ a copy of v_refi's follower, so the two match
+xc9 v_pre vss cap_cmim w=115u l=115u $ 20 pF: a full-scale precharge kicks it by 1.8 mV, where 5.4 pF gave 6.7 mV that the 1 ns precharge could not remove
 
 .ends bias

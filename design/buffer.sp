@@ -12,7 +12,7 @@ cwg gn vss 20f $ wire estimate, 200 um of follower gate
 * under 0.80 V at full scale at 1.08 V, which leaves the current source in
 * saturation. A drain bootstrapped by a second, wider follower on the same gate
 * lost more through its gate capacitance than it won (buffer_gain bench).
-xmf vss gn buf buf sg13_lv_pmos w=160u l=0.5u ng=16 as=54.4p ad=54.4p ps=330u pd=330u
+xmf vss gn buf buf sg13_lv_pmos w=320u l=0.5u ng=32 as=108.8p ad=108.8p ps=660u pd=660u
 
 * current source, x10 of the bias diode; wide for a low saturation voltage, since
 * at 1.08 V it keeps only about 0.25 V at full scale
