@@ -63,7 +63,7 @@ bkeep2n 0 xota.g_n i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.g_n))/1e6*(t
 .nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
 
 .control
-save v(out_p) v(out_n) v(ip) v(in) i(vdd_ota) i(vdd_sc) v(xota.g_p) v(xota.g_n) v(xota.x_p) v(xota.x_n)
+save v(out_p) v(out_n) v(ip) v(in) i(vdd_ota) i(vdd_sc) v(v_cm)
 tran 20p 319.882n
 let diff=v(out_p)-v(out_n)
 let cm=0.5*(v(out_p)+v(out_n))
@@ -84,6 +84,12 @@ echo "out_cm_v = $&out_cm_v"
 echo "out_cm_reset_v = $&out_cm_reset_v"
 echo "in_cm_v = $&in_cm_v"
 echo "in_cm_reset_v = $&in_cm_reset_v"
+* output common mode against v_cm through the integrating periods
+meas tran cm_hi max cm from=154.16n to=308.32n
+meas tran cm_lo min cm from=154.16n to=308.32n
+meas tran vcm_level avg v(v_cm) from=154.16n to=308.32n
+let cm_dev_mv = 1e3*max(abs(cm_hi-vcm_level), abs(cm_lo-vcm_level))
+echo "cm_dev_mv = $&cm_dev_mv"
 echo "i_ota_ma = $&i_ota_ma"
 echo "i_switch_ma = $&i_switch_ma"
 alterparam vos=2m

@@ -32,8 +32,8 @@ xmcm1_n x_n ctrl1 vss vss sg13_lv_nmos w=12u l=2u ng=6 as=4.08p ad=4.08p ps=30u 
 * second stage, class AB
 xmdrv_p op x_p vss vss sg13_lv_nmos w=32u l=0.25u ng=16 as=10.9p ad=10.9p ps=75u pd=75u $ 100 uA at 16 fingers of the replica; its higher drain voltage adds about 20 %
 xmdrv_n on x_n vss vss sg13_lv_nmos w=32u l=0.25u ng=16 as=10.9p ad=10.9p ps=75u pd=75u
-xmup_p op g_p vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9 as=18.4p ad=18.4p ps=119u pd=119u $ 100 uA with its gate on the diode's level
-xmup_n on g_n vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9 as=18.4p ad=18.4p ps=119u pd=119u
+xmup_p op g_p vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=16.3p ad=16.3p ps=106u pd=106u $ 8 units against the drivers' 100 uA, so that its gate sits under ib and the output common mode idles under v_cm; it climbs with the signal
+xmup_n on g_n vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=16.3p ad=16.3p ps=106u pd=106u
 xcab_p g_p x_p cap_cmim w=16u l=16u $ 0.38 pF carries the first-stage signal to the PMOS gate, about 40 % of the gate node
 xcab_n g_n x_n cap_cmim w=16u l=16u
 
@@ -67,7 +67,7 @@ cw_phi2_b phi2_b vss 5f
 xcs1_p ctrl1 x_p cap_cmim w=12u l=12u $ 216 fF sense
 xcs1_n ctrl1 x_n cap_cmim w=12u l=12u
 xcr1_p ra1_p rb1_p cap_cmim w=5u l=5u $ 38 fF refresh, 15 % of the sense a period
-xcr1_n ra1_n rb1_n cap_cmim w=5u l=5u
+xcr1_n ra1_n rb1_n cap_cmim w=5u l=5u $ 38 fF refresh, 15 % of the sense a period
 
 xms1a_p ra1_p phi1 vx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel, 10 kOhm at ss_cold
 xms1b_p rb1_p phi1 vbn1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

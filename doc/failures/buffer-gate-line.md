@@ -16,3 +16,9 @@ tens of nanoseconds to come back, and the integrator sampled the recovery.
 The gate line's diode takes 20 uA, and the current source is shorter and
 narrower (80 um by 0.5 um), so the line recovers in about 2 ns, before the
 next PHI1. The creep is gone from the buffer_gain run at tt.
+
+The follower itself is now 320 um by 0.5 um, in weak inversion. The first
+build's buffer ran `buf` up to 0.80 V at full scale, which at 1.08 V leaves the
+current source 0.28 V, and its large-signal gain error was 7.5 % at ss_hot
+against 3.7 % at tt (buffer_gain, schematic, first build's buffer). With the wide follower `buf`
+stays under 0.75 V and the gain error is 3.39 % at tt and 3.43 % at ss_hot.

@@ -13,3 +13,14 @@ v_rst now takes 50 uA in five of the reset replica's resistors in parallel
 bias block draws about 140 uA in place of 70 uA. In the start-up run at tt the
 amplifier baseline is within 0.1 mV of its settled value from the third crossing
 after rst_n on (startup bench, tt, schematic).
+
+## Second revision
+The bias block drew about 140 uA, against a budget of 100 uA for the bias and
+the references. `v_rst` now comes from 5 uA in two resistors and an NMOS
+follower in weak inversion at 5 uA, whose output resistance of about 7 kOhm
+charges the 20 pF through the bypass as the five parallel resistors did, and
+the `v_icm` and `v_cm` divider takes 15 uA in place of 42 uA. The follower
+gives back its gate level less its own gate-source voltage, which its unequal
+drain voltage leaves 15 to 28 mV above the resistors' level, so the resistors
+are 6 % shorter than the replica's; `v_rst` is 0.346 to 0.363 V over the
+corners, against 0.341 to 0.365 V before (operating point, schematic).

@@ -28,4 +28,12 @@ A first cut precharged from `v_boot`. The bottom plates draw about 24 uA from
 it while the integrator runs, so it sagged by 15 mV, 5 mV less in a full-scale
 crossing, and `v_refi` took that difference: 0.15 % of full scale at tt and
 0.16 % at ss_cold (ref_sample bench, schematic). `v_pre` carries only the
-precharge.
+precharge, but it still moves with the signal. The precharge draws
+Cs(buf - v_refi)/2 from it, whose mean shifts it by that current over its gm,
+and each precharge kicks it by the same charge over its capacitor. With 10 uA
+and 5.4 pF that left 0.24 % on `v_refi`; at 30 uA, 0.13 %; with the followers of
+the buffer and the three replicas twice as wide (weak inversion, more gm for
+the current) 0.10 %; and with 20 pF on `v_pre`, 0.07 % (ref_sample, tt). What
+reaches `v_refi` scales as Cs squared over the product of the two followers'
+gm, so a flipped voltage follower on `v_pre` is the next step if a corner needs
+more.
