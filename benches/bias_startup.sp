@@ -52,6 +52,11 @@ let icm_set = v(v_icm)
 let bias_ua = -1e6*i(vsupply)
 echo "supply_current_ua = $&bias_ua"
 echo "v_rst_settled_v = $&rst_set"
+* kept as variables, since the vectors stay in the operating point's plot
+set rst_s = $&rst_set
+set ls_s = $&ls_set
+set cm_s = $&cm_set
+set icm_s = $&icm_set
 
 alterparam ramp=1
 alterparam topen=1.584085e-6
@@ -65,12 +70,12 @@ meas tran ls_o find v(v_ls) at=$&to
 meas tran ls_e find v(v_ls) at=$&te
 meas tran cm_e find v(v_cm) at=$&te
 meas tran icm_e find v(v_icm) at=$&te
-let rst_open_mv = 1e3*(rst_o-rst_set)
-let rst_error_mv = 1e3*(rst_e-rst_set)
-let ls_open_mv = 1e3*(ls_o-ls_set)
-let ls_error_mv = 1e3*(ls_e-ls_set)
-let cm_error_mv = 1e3*(cm_e-cm_set)
-let icm_error_mv = 1e3*(icm_e-icm_set)
+let rst_open_mv = 1e3*(rst_o-$rst_s)
+let rst_error_mv = 1e3*(rst_e-$rst_s)
+let ls_open_mv = 1e3*(ls_o-$ls_s)
+let ls_error_mv = 1e3*(ls_e-$ls_s)
+let cm_error_mv = 1e3*(cm_e-$cm_s)
+let icm_error_mv = 1e3*(icm_e-$icm_s)
 echo "rst_open_mv = $&rst_open_mv"
 echo "rst_error_mv = $&rst_error_mv"
 echo "ls_open_mv = $&ls_open_mv"

@@ -10,7 +10,7 @@
 .param vdd=1.2
 .param period=19.27n
 .param vos=0
-.options method=gear reltol=1e-4 num_threads=1 rshunt=1e12
+.options method=gear reltol=1e-4 num_threads=1 rshunt=1e12 itl1=1000 itl6=1000
 
 * supplies, separate for the OTA to read its current
 vdd_ota vdd_ota 0 {vdd}
@@ -60,7 +60,7 @@ cload_n out_n 0 1p
 bkeep1 0 xota.ctrl1 i={(0.5*(v(xota.x_p)+v(xota.x_n))-v(xota.vx)+v(xota.vbn1)-v(xota.ctrl1))/1e6*(time<1e-12 ? 1 : 0)}
 bkeep2p 0 xota.g_p i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.g_p))/1e6*(time<1e-12 ? 1 : 0)}
 bkeep2n 0 xota.g_n i={(0.5*(v(out_p)+v(out_n))-v(v_cm)+v(ib)-v(xota.g_n))/1e6*(time<1e-12 ? 1 : 0)}
-.nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.36 v(xota.x_n)=0.36
+.nodeset v(out_p)=0.52 v(out_n)=0.52 v(xota.x_p)=0.43 v(xota.x_n)=0.43 v(xota.tail)=0.81 v(xota.g_p)=0.55 v(xota.g_n)=0.55
 
 .control
 save v(out_p) v(out_n) v(ip) v(in) i(vdd_ota) i(vdd_sc) v(v_cm)

@@ -49,7 +49,13 @@ The class AB second stage senses the output common mode on the PMOS gates
 through capacitors that stay on the outputs in every phase, so the outputs
 stay near `v_cm` in IRST and no charge moves when Cf returns. The tail is a
 long device fed from its own diode, and the first-stage CMFB is no longer
-reset in IRST, which had left a step at its end. The output common mode now
-stays at 0.515 V through the release and ends at 0.562 V after a full-scale
-crossing, within 50 mV of `v_cm` (int_block, tt, schematic); the corners are in
-the hand-back of this change.
+reset in IRST, which had left a step at its end. The output devices are eight units against the
+drivers' ten, so the output common mode idles below `v_cm` and climbs with the
+signal. Its largest distance from `v_cm` through the integrating periods is
+39 mV at tt and 30 mV at ss_hot, but 87 mV at ff_cold and 73 mV at ff_hot,
+where it starts 35 to 50 mV low and climbs about 0.1 V (int_block, schematic).
+The ss_cold run found no operating point. The climb is still open: the
+first-stage CMFB holds the first-stage common mode only to its small
+transconductance, so the input common mode that Cf carries still moves the
+drivers. A larger first-stage sense capacitor cut the climb at tt to 40 mV but
+took the phase margin to 52 deg at ss_cold (pm_ota).
