@@ -16,16 +16,16 @@ xpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 * v_rst: 5 uA in two resistors like the reset replica's, then a follower
 * rppd moves 10 % with its corner where rhigh moves 25 %. The diode above the
 * resistors lifts the follower's gate by its own gate-source voltage, so the
-* follower, at the same current and source level, gives back vr1 and 15 to 28 mV
-* more, for which the resistors are 6 % shorter than the replica's. It
+* follower, at twice the current and density and the same source level, gives
+* back vr1 and 15 to 28 mV more, for which the resistors are 6 % shorter than the replica's. It
 * sources what the 20 pF needs at start-up and settles the last millivolts
 * through about 7 kOhm, within the bypass.
 xp1 vg1 pd vdd vdd sg13_lv_pmos w=1.85u l=1u ng=1 as=0.63p ad=0.63p ps=4.38u pd=4.38u $ 5 uA at its lower drain-source voltage
-xd1 vg1 vg1 vr1 vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ level-shift diode, body to ground like the follower
+xd1 vg1 vg1 vr1 vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ level-shift diode at the follower's current density, body to ground like the follower
 xr1a vr1 vr1b vss rppd w=1u l=125u
 xr1b vr1b vss vss rppd w=1u l=125u
-xf1 vdd vg1 vr0 vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ follower, weak inversion so that the unequal drain voltages of the two 5 uA sources move it little
-xs1 vr0 ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA sink
+xf1 vdd vg1 vr0 vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u $ follower, weak inversion so that the unequal drain voltages of the two sources move it little
+xs1 vr0 ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA sink; at 5 uA v_rst was still 4.3 mV off at ss_hot 3 us after the supply (bias_startup)
 cw_vr0 vr0 vss 10f $ wire estimate
 * 2 MOhm and 20 pF, corner near 4 kHz
 xr2 vr0 v_rst vss rhigh w=0.5u l=676u
@@ -57,8 +57,8 @@ xc7 v_refi vss cap_cmim w=84u l=84u $ 10.6 pF against the sampling kicks
 * v_boot: the same replica at 1/10 scale for the bootstrap capacitors' bottom
 * plates and the precharge of Cs_n, which draw about 0.5 pC a period from it
 * while the integrator runs
-xp6 v_boot pd vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 20 uA; it sags while the plates draw 24 uA, which only raises the switches' resistance
-xmb vss v_ls v_boot v_boot sg13_lv_pmos w=32u l=0.5u ng=8 as=10.9p ad=10.9p ps=70.8u pd=70.8u
+xp6 v_boot pd vdd vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=2.04p ps=13.4u pd=13.4u $ 15 uA; it sags while the plates draw 24 uA, which only raises the switches' resistance
+xmb vss v_ls v_boot v_boot sg13_lv_pmos w=24u l=0.5u ng=8 as=8.16p ad=8.16p ps=53.4u pd=53.4u
 xc8 v_boot vss cap_cmim w=60u l=60u $ 5.4 pF, a 45 mV dip at each closing
 
 * v_pre: a third replica, loaded only by the precharge of Cs_n
