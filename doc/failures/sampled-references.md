@@ -36,6 +36,6 @@ the buffer and the three replicas twice as wide (weak inversion, more gm for
 the current) 0.10 %; and with 20 pF on `v_pre`, 0.07 % (ref_sample, tt). What
 reaches `v_refi` scales as Cs squared over the product of the two followers'
 gm. Over the corners the change is 0.069 % at tt, 0.077 % at ss_cold, 0.097 %
-at ss_hot and 0.119 % at ff_hot, so ff_hot is still open; on `buf` it is at
+at ss_hot, 0.068 % at ff_cold and 0.119 % at ff_hot, so ff_hot is still open; on `buf` it is at
 most 0.020 % (ref_sample, schematic). A flipped voltage follower on `v_pre`, or
 more current in it, is the next step.
