@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vbypass bypass 0 0
-xbias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
+xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
 
 * A DC servo through 1 MH holds the output at v_rst plus the shift, and the
 * gate takes the test signal through 1 F; both vanish above 1 Hz.

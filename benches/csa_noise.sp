@@ -16,7 +16,7 @@ vdda vdda 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vbypass bypass 0 0
-xbias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
+xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
 
 * detector, feedback and the open reset as in the channel
 cdet inp 0 20p

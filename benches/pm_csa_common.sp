@@ -12,7 +12,7 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias 0 v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
+xbias ibias 0 v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
 
 * detector
 cdet inp 0 20p

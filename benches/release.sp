@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vbypass bypass 0 0
-xbias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
+xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
 
 * The switch sits at v_rst with 1 mV across it. The copies keep the 2 MOhm
 * filter of v_rst unloaded; the replica's own offset from v_rst then shows.

@@ -14,7 +14,7 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 * the references start settled, as after start-up
 vbypass bypass 0 0
-xbias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
+xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
 
 * phases through 50 Ohm with 0.2 ns edges, 16 periods of 19.27 ns a crossing:
 * RST and LS in periods 0 and 1, a release pulse in the middle of periods 2 to 6,

@@ -9,10 +9,10 @@
 * bench can read each block's current.
 .subckt frontend inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias
 + vdd_bias vdd_csa vdd_buf vdd_int vdd_seq vss
-xbias ibias bypass v_rst v_ls v_refi v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd_bias vss bias
+xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd_bias vss bias
 xcsa inp out_sci v_rst rst release hold_off mode ib_csa ib_rep vdd_csa vss csa
 xbuf out_sci buf ls v_ls ib_buf vdd_buf vss buffer
-xint buf v_refi v_icm v_cm phi1 phi2 irst ib_ota out_cal_p out_cal_n vdd_int vss integrator
+xint buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst ib_ota out_cal_p out_cal_n vdd_int vss integrator
 xseq clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass frame vdd_seq vss sequencer
 
 * estimated wire loads between the blocks, 0.1 fF/um
@@ -23,6 +23,8 @@ cw_buf buf vss 15f
 cw_v_rst v_rst vss 20f
 cw_v_ls v_ls vss 20f
 cw_v_refi v_refi vss 15f
+cw_v_boot v_boot vss 15f
+cw_v_pre v_pre vss 15f
 cw_v_icm v_icm vss 15f
 cw_v_cm v_cm vss 15f
 cw_ib_csa ib_csa vss 20f

@@ -4,8 +4,8 @@
 .include int_sc.sp
 
 * out_p and out_n are the OTA outputs themselves (the case-5 fix in int_sc).
-.subckt integrator buf v_refi v_icm v_cm phi1 phi2 irst ib out_p out_n vdd vss
-xsc buf v_refi v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd vss int_sc
+.subckt integrator buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst ib out_p out_n vdd vss
+xsc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd vss int_sc
 xota ip in out_p out_n phi1 phi2 irst v_cm ib vdd vss int_ota
 
 * estimated wire loads between the capacitors and the OTA, 0.1 fF/um

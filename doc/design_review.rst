@@ -173,3 +173,44 @@ Changes since the plan
    * - The bias block draws about 140 uA, not 70 uA
      - Faster reference settling after the bypass
      - power (2.71 mW at tt)
+
+Review of the revision
+----------------------
+
+The revised plan (its second review round) raised five more cases. Figures are
+schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The share formula reads long, so the planned release levels give about 3.2 periods of rise
+     - serious
+     - C_sr resets each period to a second replica level, so the steps shrink as the resistance grows; the levels were set against measured rises (see the note on release steps)
+     - release_rise bench (3.44 to 3.71 periods over the five corners); enc bench at every corner prints the rise and fails under 3 periods
+   * - 19
+     - ENC budget held at tt only
+     - serious
+     - Amplifier at 1.49 mA with filtered bias gates and a quieter regulation amplifier; C1 of 8 pF; the budget is not met (see the notes on ENC and amplifier noise)
+     - enc at every corner printing each term (2435 e- at tt and 3420 e- at ss_hot in hand runs before the bias and integrator revision; pending)
+   * - 20
+     - A larger amplifier breaks the power limit
+     - serious
+     - The power bench prints each block's current; amplifier 1.49 mA
+     - power at tt; csa_noise bench with the table of device contributions in the note on ENC
+   * - 21
+     - Coarse ENC delays read the rise long
+     - serious
+     - Delays 0.75 period apart over periods 2 to 7, and the bench checks the rise itself
+     - enc at every corner
+   * - 22
+     - Bootstrap bottom plates kick v_refi at every PHI1
+     - serious
+     - Bottom plates charged from the replica v_boot, the v_refi plate of Cs precharged from a second replica v_pre, 10.6 pF on v_refi (see the note on sampled references)
+     - ref_sample bench at every corner, printing the end-of-PHI1 errors on buf and v_refi and their change between an empty and a full-scale crossing
