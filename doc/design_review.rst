@@ -42,7 +42,7 @@ First review
      - 18 pC drops inp below 0 V in science mode
      - serious
      - Push branch in science mode that sources over 2 mA; not enough, since the detector delivers 3.6 mA
-     - inl_sci prints the lowest inp: -39 mV at tt, not met (pending, see the note on science overload)
+     - inl_sci prints the lowest inp: -39 mV at tt in the first build; -47 mV on the csa_science block bench after the amplifier revision, not met (pending, see the note on science overload)
    * - 6
      - out_sci sampled on the edge that starts RST
      - serious
@@ -56,12 +56,12 @@ First review
    * - 8
      - Noise budget left out folding devices, followers and v_ls
      - serious
-     - Budget at ss_hot; v_ls filtered like v_rst; C1 4 pF; .noise at buf minus v_refi
-     - enc bench at every corner: 3629 e- at tt, over the limit (pending, see the note on ENC)
+     - Budget at ss_hot; v_ls filtered like v_rst; C1 8 pF (revision); .noise at buf minus v_refi
+     - enc bench at every corner: 3629 e- at tt in the first build, 2435 e- at tt after the amplifier revision (hand run), over the limit (pending, see the note on ENC)
    * - 9
      - CI time of about 500 crossings never measured
      - serious
-     - One crossing measured (about 55 s at tt, function deck); sweeps sized from it; the whole CI run took 31 to 38 minutes on 8 cores
+     - One crossing measured (about 55 s at tt in the first build, about 2.2 minutes under a full CI load after the revision); sweeps sized from it; the whole CI run took 31 to 38 minutes on 8 cores, then 85 minutes with the corner rows and the drawn blocks (pending)
      - README, CI time
    * - 10
      - Closed-loop time constant formula dropped terms
@@ -77,7 +77,7 @@ First review
      - Mode pin acting at once strands charge
      - minor
      - Sequencer latches mode in period 0; science capacitor parked in calibration
-     - seq_bench (mode run); the mode-change channel run pending
+     - seq_bench (mode run); the mode-change channel run (make mode-change) is built and not yet run on the revised blocks
    * - 13
      - Mode switch sized for 72 pF
      - minor
@@ -198,12 +198,12 @@ schematic unless a row says otherwise.
      - ENC budget held at tt only
      - serious
      - Amplifier at 1.49 mA with filtered bias gates and a quieter regulation amplifier; C1 of 8 pF; the budget is not met (see the notes on ENC and amplifier noise)
-     - enc at every corner printing each term (2435 e- at tt and 3420 e- at ss_hot in hand runs before the bias and integrator revision; pending)
+     - enc at every corner printing each term (2435 e- at tt and 3420 e- at ss_hot in hand runs before the bias and integrator revision; in the sign-off run the bench refused the weighting function, pending)
    * - 20
      - A larger amplifier breaks the power limit
      - serious
      - The power bench prints each block's current; amplifier 1.49 mA
-     - power at tt; csa_noise bench with the table of device contributions in the note on ENC
+     - power at tt (2.99 mW, sign-off); csa_noise bench with the table of device contributions in the note on ENC
    * - 21
      - Coarse ENC delays read the rise long
      - serious

@@ -25,77 +25,99 @@ limits are the specification's.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The sign-off
-figures are from `signoff run signoff/ottava.toml`, the whole run that CI makes,
-at the corners its rows name; the others name their run. Everything not met or
-not built is on `signoff/pending`, which CI prints.
+The sign-off figures below come from `signoff run` on each configuration, the
+whole run that `.ci/run` makes, in its first run on a clean clone with an empty
+HOME. The channel simulates cal_cap, slow_reset and csa_amp extracted
+(capacitance only) and every other block as its schematic; each drawn block's
+own configuration simulates that block alone extracted. Other figures name
+their run. Everything not met or not built is on `signoff/pending`, which CI
+prints.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| function_tt | 0.40 to 0.55 V | 0.475 V | sign-off, tt |
-| function | 0.36 to 0.58 V | 0.473 to 0.476 V in nine tt mismatch samples (one stopped); 0.409 to 0.532 V over the five corners | sign-off; `signoff sim signoff/ottava.toml function --corner NAME --samples 0` with 100 pF of supply decoupling |
-| non-overlap gap | | 0.97 ns at tt, 0.69 ns at ff_cold | the same hand runs, `gap_ns` |
-| power | at most 3.0 mW | 2.71 mW | sign-off, tt |
-| pm_csa_cal | at least 55 deg | 61.0 deg (ss_cold) to 65.6 deg | sign-off, five corners |
-| pm_csa_sci | at least 55 deg | 56.7 deg (ff_cold) to 66.8 deg | sign-off, five corners |
-| pm_ota | at least 55 deg | 66.0 to 72.9 deg | sign-off, tt and ten mismatch samples |
-| baseline_cal | at most 1 % | 0.08 to 0.12 % in nine tt mismatch samples (one stopped) | sign-off |
-| inl_cal | at most 0.5 % | 0.15 % at tt, 1.05 % at ss_cold (unmet) | sign-off |
-| inl_sci | at most 1 % | 0.08 % at tt, 2.09 % at ss_cold (unmet) | sign-off |
-| baseline_sci | at most 1 % | 0.13 % at tt, 2.63 % at ss_cold (unmet) | sign-off |
-| startup | at most 3.0 us | 0.68 us at ff_hot, 3.28 us at ss_cold and ss_hot (unmet) | sign-off |
-| enc_cal | at most 2000 e- | 3629 e- at tt (unmet, an estimate) | sign-off |
+| function_tt | 0.40 to 0.55 V | 0.474 V | sign-off, tt |
+| function | 0.36 to 0.58 V | 0.426 to 0.490 V at four corners; the ff_cold run stops with a timestep too small (unmet), and reads 0.514 V by hand with the sparse solver | sign-off; hand run of its deck |
+| function_mismatch | 0.36 to 0.58 V | 0.468 to 0.476 V in ten tt samples | sign-off |
+| power | at most 3.0 mW | 2.99 mW (amplifier 1.52 mA, integrator 0.55, buffer 0.24, bias 0.13, sequencer 0.04) | sign-off, tt |
+| pm_csa_cal | at least 55 deg | 54.2 deg at tt and 54.3 at ff_cold, 56.8 to 57.7 elsewhere (unmet) | sign-off |
+| pm_csa_sci | at least 55 deg | 59.7 to 72.4 deg | sign-off, five corners |
+| pm_ota | at least 55 deg | 57.8 (ss_cold) to 65.1 deg; 56.9 to 61.6 deg in ten tt samples | sign-off |
+| baseline_cal | at most 1 % | 2.55 % at tt, 4.1 to 4.7 % at ss; 1.9 to 3.6 % in ten tt samples; ff_cold and ff_hot stop (unmet) | sign-off |
+| baseline_sci | at most 1 % | 0.44 % at tt, 0.45 % at ss_hot, 1.54 % at ff_cold, 2.03 % at ff_hot; ss_cold finds no operating point (unmet) | sign-off |
+| inl_cal | at most 0.5 % | 0.76 % at tt, 1.41 % at ss_hot, 1.73 % at ff_cold; two corners stop (unmet) | sign-off |
+| inl_sci | at most 1 % | 0.85 % at tt, 0.94 % at ss_hot; three corners stop (unmet) | sign-off |
+| startup | at most 3.0 us | 3.28 us at ff_cold, 3.45 us at tt and ss_cold; two corners stop (unmet) | sign-off |
+| enc_cal | at most 2000 e- | no figure: the bench refuses a weighting function that ends at 23.9 % of its peak (tt); 2435 e- at tt and 3420 e- at ss_hot before the bias and integrator revision (unmet, estimates) | sign-off; hand runs in the note on ENC |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | sign-off |
+| cal_cap, slow_reset | DRC, LVS, pm_csa_cal | clean, matched, 56.2 and 56.4 deg at least | sign-off of each block, extracted |
+| csa_amp | DRC, LVS, pm_csa_cal | clean, matched, 54.4 deg at tt (unmet) | sign-off of the block, extracted |
 
-Some long runs stop with a timestep too small on the supply node; the pending
-list names each one.
+The revised blocks were designed on their own benches (the notes under
+doc/failures/ give those runs and what they left open), but in the channel the calibration baseline after a
+full-scale crossing lost its 0.1 % of the first build, and with it the
+weighting function's tail, the ENC bench and the INL. The note on the channel
+baseline holds what we know. Some channel runs stop with a timestep too small
+on the supply node, mostly at the fast corners; the note on channel speed
+records the solver and method runs.
 
-The weighting function at tt rises over 2.0 clock periods and falls over 6.3,
-with its flat top from period 6.3 to 7.6, where every bench places its charge
-(`make weighting`, 42 impulses of 4 fC).
+The weighting function of the first build at tt (`make weighting`, 42
+impulses of 4 fC, schematic) is below; it has not been rerun on the revised
+blocks.
 
-![Weighting function at tt](doc/weighting_tt.png)
+![Weighting function at tt, first build](doc/weighting_tt.png)
+
+The three drawn blocks (`make layout-pictures`):
+
+![cal_cap](doc/layout_cal_cap.png) ![slow_reset](doc/layout_slow_reset.png) ![csa_amp](doc/layout_csa_amp.png)
 
 ## Use
 
 The project needs `signoff`, the sign-off tool of this machine image, as well as
-ngspice, yosys, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a
-run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed is on the pending list.
+ngspice, yosys, Icarus Verilog, KLayout's Python module, Magic, netgen and the
+IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
-On a fresh machine, as root, the channel's sign-off is
+On a fresh machine, as root, the sign-off of the channel and of the three drawn
+blocks is
 
     make setup signoff
 
-and its tests (the measurement package's pytest suite and the sequencer's
+and the tests (the measurement package's pytest suite and the sequencer's
 Icarus bench) are
 
     make setup test
 
 While designing, `make sim BENCH=function CORNER=tt` runs one bench at one
-corner, and `make release-bench` prints the reset switch's resistance in each
-release period.
+corner, `make layout` draws the core into build/layout, and `make
+release-bench` prints the reset switch's resistance in each release period.
+
+Runs too long for CI are make targets. `make weighting` runs the weighting
+function at tt (one deck of 44 crossings). `make ranges` runs the block benches
+at the crossings that the specification's ranges allow beyond the corners,
+and `make mode-change` runs the mode-change and over-range decks at tt and
+ss_cold. Both write their tables to doc/runs/.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| design/ | one block a file as a SPICE subcircuit; the parents csa.sp, integrator.sp and frontend.sp hold no devices |
+| design/ | one block a file as a SPICE subcircuit; the parents csa.sp, integrator.sp and frontend.sp hold no devices, only the estimated wire loads of the nets between blocks |
+| layout/ | the klayout.db script that draws cal_cap, slow_reset and csa_amp |
 | rtl/ | the sequencer in SystemVerilog, its bench and its synthesis to kit cells |
 | benches/ | ngspice decks and the commands that measure the rows |
 | ottava/ | the measurement package: rawfiles, weighting function, ENC, INL |
 | tests/ | its tests, with inputs written here in cases/ and planted faults in faults/ |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configurations, the copies of the locked limits and the pending list |
 | doc/ | the design review table, the sequencer, a note for each design failure, and the plots |
 
 ## Simulation time
 
-One crossing of the whole channel, with the sequencer as the kit's
-standard-cell SPICE, takes about 55 s of one core at tt (three crossings of the
-function deck in 2 minutes 44 seconds, one thread). The plan's estimate of 500
-crossings for all rows, corners and samples would take about 8 hours of one
-core, so the sweeps in CI are short (consecutive crossings in one deck, few
-points), and longer sweeps are make targets. The whole CI run, set-up, tests
-and sign-off, took 31 minutes on 8 cores in the first run of `.ci/run` on a
-clean clone and 38 minutes in the second, after the supply decoupling grew from
-100 pF to 1 nF (291 core-minutes).
+The whole `.ci/run` on a clean clone took 85 minutes on 8 cores, against our
+aim of 30, with up to eight more hand runs beside it for part of that time. Its
+longest runs were the ENC bench (38 minutes at tt, 17 crossings) and the
+start-up bench (31 minutes at tt). Under that load one crossing of the channel
+took about 2.2 minutes of one core (the function deck's two crossings in 271 s
+at tt); on a lightly loaded machine the function deck of a trial merge took 183 s. The channel decks run at
+`reltol=1e-3` under the trapezoidal rule; the note on channel speed records
+what the tolerance, the method and the solver cost, and why the decks take
+crossing 0 as their reference.

@@ -73,6 +73,27 @@ through (0.4769 V of full-scale output, function deck by hand). The shared
 bench sets gmin to 1e-10 S. At 0.35 V that is about 35 pA from each of the integrator's floating
 inputs, a few microvolts on Cf over a crossing (an estimate, not a run).
 
+## Still open
+The clean-clone sign-off run of the revised blocks (trapezoidal rule, KLU, gmin
+at 1e-10 S) stopped channel runs with a timestep too small on vdd again, among
+them function at ff_cold (617 ns), baseline_cal at ff_cold, startup at ff_hot
+and ss_hot, inl_cal at ff_hot and ss_cold, inl_sci at ff_hot, and inl_sci at
+ss_cold at its operating point. We ran some of those decks again by hand with
+the default sparse solver in place of KLU:
+
+| deck, corner | KLU | sparse solver |
+|---|---|---|
+| function, ff_cold | stops at 617 ns | 0.5137 V, runs through (615 s) |
+| function, ss_cold | 0.4289 V | 0.4265 V (757 s) |
+| function, tt sample 7 | 0.4724 V | 0.4724 V (413 s) |
+| inl_cal, ff_hot | stops at 1.50 us | stops at 0.96 us |
+
+The sparse solver carries some of these decks and not others, so it is no cure,
+and the shared bench keeps KLU until the cause is found; the stopped runs are on
+the pending list. The failures now fall inside the crossings, mostly at the fast
+corners, where the first build's ran through, so the revised blocks' bootstrap
+and class AB nodes are where we look next.
+
 ## Warm-up crossings
 The first crossing after the operating point reads within 0.07 mV of the next
 one at its end (differential calibration output, tt, schematic), against a
