@@ -37,7 +37,7 @@ rmode mode_s mode 50
 cdet inp 0 20p
 iq inp 0 pulse(0 3.6m 755.384n 0.1n 0.1n 4.9n 1)
 
-xcsa inp out v_rst rst release hold_off mode ib_csa ib_rep vdd 0 csa
+xcsa inp out v_rst rst release hold_off mode 0 ib_csa ib_rep vdd 0 csa
 xbuf out buf ls v_ls ib_buf vdd 0 buffer
 * the SAR's switch and 1 pF
 xsars out sar sci_s 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u

@@ -55,7 +55,7 @@ iq20 inp 0 pulse(0 0.8u 7529.753n 0.1n 0.1n 4.8n 1)
 iq21 inp 0 pulse(0 0.8u 7842.890n 0.1n 0.1n 4.8n 1)
 iq22 inp 0 pulse(0 0.8u 8156.991n 0.1n 0.1n 4.8n 1)
 
-xcsa inp out v_rst rst release hold_off mode ib_csa ib_rep vdd 0 csa
+xcsa inp out v_rst rst release hold_off mode 0 ib_csa ib_rep vdd 0 csa
 xbuf out buf ls v_ls ib_buf vdd 0 buffer
 
 .tran 0.1n 8324.64n

@@ -5,8 +5,8 @@
 .include sci_fb.sp
 .include slow_reset.sp
 
-.subckt csa inp out v_rst rst release hold_off mode ib_csa ib_rep vdd vss
-xamp inp v_rst out mode ib_csa vdd vss csa_amp
+.subckt csa inp out v_rst rst release hold_off mode bypass ib_csa ib_rep vdd vss
+xamp inp v_rst out mode bypass ib_csa vdd vss csa_amp
 xcal inp out cal_cap
 xsci inp out mode vdd vss sci_fb
 xrst inp out rst release hold_off mode ib_rep vdd vss slow_reset

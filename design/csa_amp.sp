@@ -5,7 +5,7 @@
 * the output cascode's source still and brings the gain back to 70 dB. A second
 * stage would do it too, but its pole makes the loop unstable while the reset
 * switch passes through a few kOhm.
-.subckt csa_amp inp inn out mode ib vdd vss
+.subckt csa_amp inp inn out mode bypass ib vdd vss
 
 * bias from the 10 uA input
 xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -13,6 +13,11 @@ xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * mirror's noise stops near 200 kHz.
 xrpg ib pg vss rhigh w=0.5u l=68u
 xcpg pg vdd cap_cmim w=40u l=40u
+* The three filters charge in series, and at start-up the amplifier stayed
+* starved for about 2 us while its tail dragged v_rst down through the input
+* gate (startup bench, tt). The sequencer's bypass shorts each filter until the
+* third crossing.
+xbpg ib bypass pg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, so its charge moves pg by under 0.1 mV when it opens
 * 20 uA into the sink diode
 xpn nb pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnb nb nb vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
@@ -20,6 +25,7 @@ xnb nb nb vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * The capacitor also shorts the sinks' induced gate noise.
 xrns nb ns vss rppd w=1u l=100u
 xcns ns vss cap_cmim w=40u l=40u
+xbns nb bypass ns vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 10 uA into the left cascode's bias; 2 um wide keeps the fold nodes near 0.21 V, so
 * the output cascode keeps its gain at 0.35 V at the hot corners
 xpc vcn pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,6 +33,7 @@ xnc vcn vcn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * The left fold node passes this gate's noise on to the mirror, so it is filtered like pg.
 xrcn vcn vcnf vss rhigh w=0.5u l=68u
 xccn vcnf vss cap_cmim w=40u l=40u
+xbcn vcn bypass vcnf vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnp vcp nb vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 * weak diode holds vcp low enough for the wide-swing mirror
 xpp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -334,6 +334,8 @@ def csa_amp():
     nmos = [
         ("tap", "vss"), ("xmi2", 0.5, 0.13, 1, "mode_b", "mode", "vss"), ("xnc", 2, 2, 1, "vcn", "vcn", "vss"),
         ("xnp", 5, 2, 1, "vcp", "nb", "vss"), ("xnb", 10, 2, 1, "nb", "nb", "vss"),
+        ("xbpg", 1, 0.13, 1, "pg", "bypass", "ib"), ("xbns", 1, 0.13, 1, "ns", "bypass", "nb"),
+        ("xbcn", 1, 0.13, 1, "vcnf", "bypass", "vcn"),
         ("xa4", 2, 4, 1, "an", "an", "vss"), ("xa5", 2, 4, 1, "vreg", "an", "vss"),
         ("xsca", 4, 0.13, 1, "cag", "mode_b", "vss"), ("xscb", 1, 0.13, 1, "cag", "mode", "vreg"), ("tap", "vss"),
         *(item for sink in "ABBABAAB" for item in (sinks[sink], ("tap", "vss"))),
@@ -348,7 +350,7 @@ def csa_amp():
         ("vss", 0.8), ("ne", 0.6), ("csl", 0.6), (None, 1.0), ("fl", 0.6), (None, 1.6), ("fr", 0.6), (None, 1.0),
         ("nb", 0.3), ("ns", 0.3), ("vcn", 0.3), ("vcnf", 0.3), ("cag", 0.3), ("vreg", 0.3), ("an", 0.3),
         ("out", 0.8), ("xl", 0.3), ("sl", 0.6), ("sr", 0.6), ("vcp", 0.3), ("at", 0.3), ("inp", 0.3),
-        ("inn", 0.3), ("pe", 0.6), ("mode", 0.3), ("mode_b", 0.3), ("pg", 0.3), ("ib", 0.3), ("vdd", 0.8),
+        ("inn", 0.3), ("pe", 0.6), ("mode", 0.3), ("mode_b", 0.3), ("bypass", 0.3), ("pg", 0.3), ("ib", 0.3), ("vdd", 0.8),
         ("tail", 0.6),
     ]
     size = {
@@ -363,7 +365,7 @@ def csa_amp():
         ("xrpg", "rhigh", 0.5, 68.0, ("ib", "pg")), ("xrcn", "rhigh", 0.5, 68.0, ("vcn", "vcnf")),
         ("xrns", "rppd", 1.0, 100.0, ("nb", "ns")),
     ]
-    ports = ["inp", "inn", "out", "mode", "ib", "vdd", "vss"]
+    ports = ["inp", "inn", "out", "mode", "bypass", "ib", "vdd", "vss"]
     block = Block("csa_amp")
 
     # NMOS row below the channel, PMOS row above it
