@@ -6,22 +6,54 @@ one channel, the calibration output of the empty crossing after a full-scale
 one read 2.55 % of full scale off the baseline at tt, where the first build read
 0.08 to 0.12 %, and inl_cal read 0.76 % at tt, 1.41 % at ss_hot and 1.73 % at
 ff_cold (clean-clone sign-off run, schematic apart from the three drawn blocks,
-trapezoidal rule with KLU). The function bench of a trial merge at tt put the
-output common mode 330 mV below `v_cm` at the end of one integrating period of
-the full-scale crossing and 30 mV above it at another (cm_low_mv and
-cm_high_mv), where the integrator's block bench gives at most 39 mV at tt.
+trapezoidal rule with KLU).
 
 ## Cause
-Not found yet. Each block passed its own benches, so the fault lies in how
-they meet. Three candidates are open, none tested in the channel:
+The charge amplifier keeps a memory of the full-scale crossing in its
+regulated output cascode. We ran the baseline_cal deck at tt twice by hand,
+once as it stands and once with no charge, and compared the two runs node by
+node (decks from the sign-off run, csa_amp extracted). Without the charge the
+empty crossing after it moved by 0.3 % of full scale against crossing 0, which
+is the channel still settling from its operating point. With the charge it
+moved by 2.55 %, so 2.2 % is the charge's own memory.
 
-| candidate | why it fits |
-|---|---|
-| `v_ls` kicked by the 8 pF level shift | LS and RST start on the same edge, so C1 samples `csa_out` while it still holds the full-scale level, up to about 2 pC into `v_ls` by hand calculation, which its 2 MOhm filter holds for many crossings |
-| the OTA's CMFB no longer reset in IRST | its refresh takes about ten crossings to settle from an upset (int_block), so a full-scale crossing can leave a common-mode error for the next |
-| the output common mode in the channel | 330 mV off `v_cm` in the channel against 39 mV on the block bench, which points at a load or phase the block bench lacks |
+When the reset pulls `out_sci` back from full scale, the output cascode's
+drain falls by 0.25 V and its regulation amplifier has to raise `vreg` by
+about 38 mV. That loop sits near 2 MHz, because its 4 pF filters its noise.
+`vreg` overshoots by 8 mV and then settles with a time constant of about
+3.5 periods, and while it does the fold nodes differ by up to 18 mV. That is
+an input offset of up to 1 mV that decays through the release and the
+integrating periods. Across the detector's 20 pF and the 1.6 pF of Cf it
+shows at the output 14 times larger. The level shift samples `out_sci` at
+the end of LS, in the middle of this transient, so the buffer's baseline
+carries the difference between that sample and the level in the integrating
+periods, about 4 mV at tt, and the integrator doubles it differentially.
+
+| node, crossing after full scale against no charge, tt | end of LS | end of period 7 | end of period 15 |
+|---|---|---|---|
+| `out_sci` | -2.1 mV | +2.1 mV | +3.1 mV |
+| `buf` | -0.6 mV | +3.4 mV | +4.3 mV |
+| `v_ls` | -0.5 mV | -0.6 mV | -0.6 mV |
+| `v_refi` | +1.3 mV | -0.6 mV | -0.5 mV |
+| `vreg` | +9.5 mV | +1.3 mV | 0.0 mV |
+
+The other candidates were read from the same runs. `v_ls` takes a kick of
+0.6 mV from the 8 pF level shift, but `v_refi` follows `v_ls` and cancels it.
+The OTA's output common mode drifts over the first ten crossings after the
+operating point in both runs alike, so it does not depend on the charge.
+
+## Attempts
+| change | baseline_cal, tt | note |
+|---|---|---|
+| none, csa_amp extracted | 2.55 % | sign-off run |
+| none, csa_amp schematic | 2.21 % | hand run |
+| regulation capacitor 2 pF, schematic | 3.17 % | `vreg` settles faster but overshoots by 22 mV in the reset |
+
+Both hand runs are the sign-off run's tt deck with the schematic csa_amp in
+place of the extracted one.
 
 ## Fix
-Not done. baseline_cal, baseline_cal_mismatch and inl_cal stay on the pending
-list. The next step is one baseline_cal run at tt that saves `v_ls`, the OTA's
-CMFB nodes and the output common mode over the three crossings.
+Not done. The regulation loop has to settle within the reset without giving
+back the noise that its 4 pF saves, for example by a faster loop during the
+reset only, whose offset is then the same in every crossing. baseline_cal,
+baseline_cal_mismatch, inl_cal and enc_cal stay on the pending list.
