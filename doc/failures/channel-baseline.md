@@ -37,6 +37,14 @@ periods, about 4 mV at tt, and the integrator doubles it differentially.
 | `v_refi` | +1.3 mV | -0.6 mV | -0.5 mV |
 | `vreg` | +9.5 mV | +1.3 mV | 0.0 mV |
 
+An empty run of eight crossings from the operating point at tt puts the
+differential output of crossing 0 at 8.54 mV, crossing 1 at 10.94 mV and
+crossings 2 to 7 at 9.99 to 10.16 mV, with the output common mode at 309 mV
+after crossing 0 and 532 to 535 mV from crossing 1 on. The decks that take
+crossing 0 as their empty reference, as the note on channel speed chose for
+the first build, therefore read up to 0.3 % of full scale of start-up drift
+into baseline_cal and inl_cal with the revised blocks.
+
 The other candidates were read from the same runs. `v_ls` takes a kick of
 0.6 mV from the 8 pF level shift, but `v_refi` follows `v_ls` and cancels it.
 The OTA's output common mode drifts over the first ten crossings after the
