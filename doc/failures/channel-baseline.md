@@ -47,21 +47,24 @@ into baseline_cal and inl_cal with the revised blocks.
 
 The other candidates were read from the same runs. `v_ls` takes a kick of
 0.6 mV from the 8 pF level shift, but `v_refi` follows `v_ls` and cancels it.
-The OTA's output common mode drifts over the first ten crossings after the
+The OTA's output common mode settles over the first two crossings after the
 operating point in both runs alike, so it does not depend on the charge.
 
 ## Attempts
-| change | baseline_cal, tt | note |
-|---|---|---|
-| none, csa_amp extracted | 2.55 % | sign-off run |
-| none, csa_amp schematic | 2.21 % | hand run |
-| regulation capacitor 2 pF, schematic | 3.17 % | `vreg` settles faster but overshoots by 22 mV in the reset |
+| change | deck's figure | against the run with no charge | note |
+|---|---|---|---|
+| none, csa_amp extracted | 2.55 % | 2.23 % | sign-off deck |
+| none, csa_amp schematic | 2.21 % | not run | |
+| regulation capacitor 2 pF, schematic | 3.17 % | 2.82 % | `vreg` settles faster but overshoots by 22 mV in the reset |
+| regulation amplifier's tail 90 uA in RST and 10 uA after, schematic | 1.93 % | 3.04 % | the step at the end of RST moves the empty crossing's output by 76 mV, and it drifts 20 mV over three crossings |
 
-Both hand runs are the sign-off run's tt deck with the schematic csa_amp in
-place of the extracted one.
+All are hand runs of the sign-off run's baseline_cal deck at tt. The deck's
+figure compares the third crossing with crossing 0. The last column compares
+the third crossing with the same crossing of a run without the charge, which
+takes the start-up drift out.
 
 ## Fix
 Not done. The regulation loop has to settle within the reset without giving
-back the noise that its 4 pF saves, for example by a faster loop during the
-reset only, whose offset is then the same in every crossing. baseline_cal,
+back the noise that its 4 pF saves. Switching its speed with the phases moves
+its offset by far more than the memory it removes. baseline_cal,
 baseline_cal_mismatch, inl_cal and enc_cal stay on the pending list.
