@@ -327,8 +327,8 @@ def csa_amp():
         ("xm2", *half, "fr", "inp", "tail"), ("tap", "tail"), ("xm1", *half, "fl", "inn", "tail"),
         ("dummy", 20, 0.3, 2, "tail", "tail", "tail"), ("tap", "tail"),
         ("well", "vdd"), ("tap", "vdd"), ("xa2", 8, 1, 1, "an", "fl", "at"), ("xa3", 8, 1, 1, "vreg", "fr", "at"),
-        ("xm7", 40, 1, 4, "sl", "xl", "vdd"), ("xm9", 40, 1, 4, "xl", "vcp", "sl"), ("tap", "vdd"),
-        ("xm10", 40, 1, 4, "out", "vcp", "sr"), ("xm8", 40, 1, 4, "sr", "xl", "vdd"), ("tap", "vdd"),
+        ("xm7", 30, 0.75, 3, "sl", "xl", "vdd"), ("xm9", 20, 0.5, 2, "xl", "vcp", "sl"), ("tap", "vdd"),
+        ("xm10", 20, 0.5, 2, "out", "vcp", "sr"), ("xm8", 30, 0.75, 3, "sr", "xl", "vdd"), ("tap", "vdd"),
         ("xm11", 80, 0.13, 8, "pe", "mode_b", "vdd"), ("xm12", 100, 0.5, 10, "out", "xl", "pe"), ("tap", "vdd"),
     ]
     nmos = [
@@ -337,7 +337,7 @@ def csa_amp():
         ("xa4", 2, 4, 1, "an", "an", "vss"), ("xa5", 2, 4, 1, "vreg", "an", "vss"),
         ("xsca", 4, 0.13, 1, "cag", "mode_b", "vss"), ("xscb", 1, 0.13, 1, "cag", "mode", "vreg"), ("tap", "vss"),
         *(item for sink in "ABBABAAB" for item in (sinks[sink], ("tap", "vss"))),
-        ("xm5", 20, 1, 2, "xl", "vcnf", "fl"), ("xm6", 40, 1, 4, "out", "vreg", "fr"), ("tap", "vss"),
+        ("xm5", 20, 1, 2, "xl", "vcnf", "fl"), ("xm6", 20, 0.5, 2, "out", "vreg", "fr"), ("tap", "vss"),
         ("xm13", 20, 0.13, 4, "out", "mode", "ne"), ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"),
         ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"), ("xswl", 60, 0.13, 6, "csl", "mode", "vss"),
         ("tap", "vss"),
