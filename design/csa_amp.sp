@@ -54,7 +54,7 @@ xm6 out vreg fr vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=4
 
 * wide-swing PMOS mirror, gates on the left cascode's drain
 * Smaller than the 40 um by 1 um of each before: the mirror path's poles at xl and
-* sr rise, worth about 5 deg of the calibration margin at the reset switch's worst
+* sr rise, worth about 6 deg of the calibration margin at the reset switch's worst
 * state (pm_csa_cal, tt, schematic). The mirror keeps 0.75 um for the gain at ss_hot.
 xm7 sl xl vdd vdd sg13_lv_pmos w=30u l=0.75u ng=3 as=10.2p ad=10.2p ps=62u pd=62u
 xm8 sr xl vdd vdd sg13_lv_pmos w=30u l=0.75u ng=3 as=10.2p ad=10.2p ps=62u pd=62u

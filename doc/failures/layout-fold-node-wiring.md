@@ -23,3 +23,8 @@ side by side for the shortest length. The wiring on fl and fr fell to about
 stands between the two inner halves, which keeps the pair A B B A about its
 centre and clears LU.a. The margin at ff_cold stays thin, since tail still
 puts about 67 fF on each fold node, most of it through the pair's finger strips.
+
+After the bias revision the margin fell to 54.19 deg at tt. The wiring was not
+the cause, and the fold nodes still carry 190 and 187 fF in the redrawn block.
+The note on the calibration margin gives the cause and the smaller mirror and
+output cascode that brought it back to 61.35 deg at tt.
