@@ -19,3 +19,29 @@ bench's SAR switch, an NMOS at 0.65 V
 with 1.08 V on its gate, cannot track at ss_cold either, so part of that 38 % is
 the model's own. A bootstrapped science switch and a bootstrapped sampling
 switch in the SAR model are the next steps if the row stays unmet.
+
+## Bootstrapped gate tried
+We bootstrapped the science switch's gate from inp, the switch's low side, as
+the integrator's switches are: a 1.35 pF capacitor charged to vdd while gs is
+low, then lifted onto the gate. The gate reached 1.47 V at tt with inp near
+0.34 V. On the science block bench the residual did not improve
+(csa_science, schematic, with the mirror of the note on the calibration
+margin).
+
+| corner | plain gate | bootstrapped gate |
+|---|---|---|
+| tt | 0.50 % | 0.70 % |
+| ss_hot | 0.25 % | 0.28 % |
+| ff_cold | 0.36 % | 0.29 % |
+| ff_hot | 1.04 % | 0.93 % |
+| ss_cold | latched low | latched low |
+
+The switch is no longer what limits the reset. After the full-scale charge out
+falls from 0.585 V at about 6 mV/ns through the whole of RST and ends 7 mV
+under its baseline, with either gate (csa_science, tt). That points to the
+amplifier's pull-down, which must take the 18 pC back. In science mode it
+sinks through the 0.2 mA of its push branch while the output cascode idles
+off (vreg near 10 mV in the empty crossings). At ss_cold the bench latches
+low before any reset, as in the note on the science latch, so the switch
+cannot be judged there. We kept the plain gate. The science reset needs the
+amplifier's pull-down first.
