@@ -45,17 +45,15 @@ xm3 fl ns vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
 xm4 fr ns vss vss sg13_lv_nmos w=360u l=2u ng=36 as=122p ad=122p ps=744u pd=744u
 
 * NMOS cascodes, the output one regulated
-* The folded current is small, so the cascodes and the mirror sit in weak inversion
-* and their poles follow their own capacitance. The output cascode at 20 um by 0.5 um
-* keeps its gm with a quarter of the gate; the left one stays long, since it sets
-* the sinks' drain voltage.
 xm5 xl vcnf fl vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
-xm6 out vreg fr vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+xm6 out vreg fr vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
 
 * wide-swing PMOS mirror, gates on the left cascode's drain
-* Smaller than the 40 um by 1 um of each before: the mirror path's poles at xl and
-* sr rise, worth about 6 deg of the calibration margin at the reset switch's worst
-* state (pm_csa_cal, tt, schematic). The mirror keeps 0.75 um for the gain at ss_hot.
+* Only about 13 uA folds, so the mirror and its cascodes sit in weak inversion and
+* keep their gm with less gate. At 30 um by 0.75 um and 20 um by 0.5 um, where each
+* was 40 um by 1 um, the mirror path's poles at xl and sr rise, worth about 6 deg
+* of the calibration margin at the reset switch's worst state (pm_csa_cal, tt,
+* schematic). The mirror keeps 0.75 um for the gain at the hot corners.
 xm7 sl xl vdd vdd sg13_lv_pmos w=30u l=0.75u ng=3 as=10.2p ad=10.2p ps=62u pd=62u
 xm8 sr xl vdd vdd sg13_lv_pmos w=30u l=0.75u ng=3 as=10.2p ad=10.2p ps=62u pd=62u
 xm9 xl vcp sl vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u

@@ -337,7 +337,7 @@ def csa_amp():
         ("xa4", 2, 4, 1, "an", "an", "vss"), ("xa5", 2, 4, 1, "vreg", "an", "vss"),
         ("xsca", 4, 0.13, 1, "cag", "mode_b", "vss"), ("xscb", 1, 0.13, 1, "cag", "mode", "vreg"), ("tap", "vss"),
         *(item for sink in "ABBABAAB" for item in (sinks[sink], ("tap", "vss"))),
-        ("xm5", 20, 1, 2, "xl", "vcnf", "fl"), ("xm6", 20, 0.5, 2, "out", "vreg", "fr"), ("tap", "vss"),
+        ("xm5", 20, 1, 2, "xl", "vcnf", "fl"), ("xm6", 40, 1, 4, "out", "vreg", "fr"), ("tap", "vss"),
         ("xm13", 20, 0.13, 4, "out", "mode", "ne"), ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"),
         ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"), ("xswl", 60, 0.13, 6, "csl", "mode", "vss"),
         ("tap", "vss"),
