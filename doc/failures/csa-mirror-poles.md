@@ -20,8 +20,8 @@ deck (tt, csa_amp, slow_reset and cal_cap extracted, the bench's states).
 | revised, ib_buf back at 10 uA | revised | 55.69 deg |
 
 Most of the loss came through the buffer. The bias revision doubled ib_buf to
-20 uA, and the revised buffer has a 320 um follower behind 8 pF. In the bench
-the level-shift node of the buffer floats in every state but the hard reset,
+20 uA, and the revised buffer has a 320 um follower behind 8 pF. In the pm
+benches the level-shift node of the buffer floats in every state but the hard reset,
 because its switch is off and nothing else holds it. The operating point then
 puts it at 0.66 to 0.72 V by leakage, where the follower is nearly off and buf
 sits at 1.04 to 1.12 V with its current source in triode. The larger current
@@ -34,44 +34,45 @@ We have not changed the bench.
 
 The amplifier had little margin to give because its folded current is small.
 The sinks carry 0.715 mA and each half of the pair 0.702 mA, so 12.7 uA folds
-(operating point, tt), not the 50 uA that the sizing assumed. The output
+(operating point, tt), not the 50 uA of the sinks' comment. The output
 cascode then has 0.31 mS and the mirror 0.22 mS, in weak inversion, while their
 gates were sized 40 um by 1 um. The mirror path's poles at xl and sr and the
 output cascode's at fr sat close to the 21 to 25 MHz crossover.
 
 ## Fix
-The output cascode is 20 um by 0.5 um, the mirror 30 um by 0.75 um and its
-cascodes 20 um by 0.5 um. Each keeps its gm at this current with less gate:
-the output cascode has 0.30 mS with 31 fF of gate, where it had 0.31 mS with
-134 fF, and each mirror device 0.21 mS with 132 fF, where it had 0.22 mS with
-241 fF (operating point, tt).
-The sinks, the pair, the left cascode and the currents are unchanged.
+The mirror is 30 um by 0.75 um and its cascodes 20 um by 0.5 um, where each
+was 40 um by 1 um. Each keeps its gm at this current with less gate. A mirror
+device has 0.21 mS with 132 fF of gate, where it had 0.22 mS with 241 fF
+(operating point, tt). The sinks, the pair, both NMOS cascodes and the
+currents are unchanged.
 
 | run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pm_csa_cal, schematic | 63.67 | 65.06 | 66.25 | 64.85 | 67.25 |
-| pm_csa_cal, three blocks extracted | 61.35 | 63.27 | 64.32 | 61.69 | 64.29 |
-| pm_csa_sci, schematic | 71.74 | 74.72 | 74.37 | 66.79 | 66.25 |
-| pm_csa_sci, three blocks extracted | 70.26 | 73.43 | 73.96 | 65.23 | 65.39 |
+| pm_csa_cal, schematic | 62.49 | 64.02 | 65.08 | 63.62 | 66.00 |
+| pm_csa_cal, three blocks extracted | 60.29 | 62.34 | 63.25 | 60.62 | 63.17 |
+| pm_csa_sci, schematic | 71.75 | 74.72 | 74.36 | 66.80 | 66.26 |
+| pm_csa_sci, three blocks extracted | 70.26 | 73.42 | 73.91 | 65.22 | 65.36 |
 | csa_gain, schematic, was | 83.5 | 84.2 | 75.6 | 84.5 | 75.3 |
-| csa_gain, schematic, now | 80.6 | 81.6 | 73.8 | 81.8 | 73.5 |
+| csa_gain, schematic, now | 83.4 | 84.2 | 75.3 | 84.4 | 75.2 |
 
 Phase margins are in deg from `signoff sim signoff/ottava.toml` at each
 corner, gains in dB, the least over 0.35 to 0.60 V. The redrawn csa_amp is
-clean in DRC, matches in LVS and reads 61.46 to 64.56 deg with its own
+clean in DRC, matches in LVS and reads 60.39 to 63.43 deg with its own
 configuration, least at tt (`signoff run signoff/csa_amp.toml -j 2`).
 
 The noise is 2.71 nV/rtHz at 10 MHz and 3.95 nV/rtHz at 1 MHz at tt, where it
-was 2.75 and 3.95, and 3.20 nV/rtHz at 10 MHz at ss_hot, where it was 3.21
+was 2.75 and 3.95, and 3.19 nV/rtHz at 10 MHz at ss_hot, where it was 3.21
 (csa_noise, schematic). The amplifier still draws 1.49 mA.
 
-The science block bench moves both ways. Its residual is 0.50 % at tt (was
-0.19 %), 0.25 % at ss_hot (0.27 %), 0.36 % at ff_cold (1.05 %) and 1.04 % at
-ff_hot (1.68 %); inp falls to -51 mV at tt (-55 mV) (csa_science, schematic).
-The residual there is mostly how far out recovers in the 9 ns after the SAR
-switch closes on the previous crossing's sample, which sets the output against
-the push branch alone, since the output cascode idles off in science mode. At
-ss_cold the bench latches low before and after the change, as in the note on
+The science residual moves both ways. On the science block bench it is
+0.31 % at tt (was 0.19 %), 0.03 % at ss_hot (0.27 %), 0.51 % at ff_cold
+(1.05 %) and 1.18 % at ff_hot (1.68 %), and inp falls to -51 mV at tt (-55 mV)
+(csa_science, schematic). In the channel baseline_sci reads 0.61 % at tt,
+where it read 0.44 % (three blocks extracted, tt). On the block bench the
+residual is mostly how far out recovers in the 9 ns after the SAR switch
+closes on the previous crossing's sample, which the output does against the
+push branch alone, since the output cascode idles off in science mode. At
+ss_cold that bench latches low before and after the change, as in the note on
 the science latch.
 
 ## Attempts
@@ -92,10 +93,16 @@ noise at 10 MHz from csa_noise and the least gain from csa_gain, both at tt.
 | mirror cascodes 20 um by 0.5 um | 59.54 deg | 2.72 nV/rtHz | 83.5 dB |
 | output cascode and mirror 20 um by 0.5 um | 61.17 deg | 2.73 nV/rtHz | 80.6 dB |
 | output cascode, mirror and its cascodes 20 um by 0.5 um | 65.89 deg | 2.70 nV/rtHz | 80.6 dB, 72.5 at ss_hot |
-| the same at 10 um by 0.25 um | 69.27 deg | 2.71 nV/rtHz | 80.1 dB |
-| the same at 20 um by 0.5 um, science branch 50 um by 0.25 um | 68.02 deg | 2.70 nV/rtHz | 80.6 dB |
-| kept: mirror at 30 um by 0.75 um | 63.45 deg | 2.71 nV/rtHz | 80.6 dB, 73.8 at ss_hot |
+| mirror and its cascodes 10 um by 0.25 um, output cascode 20 um by 0.5 um | 69.27 deg | 2.71 nV/rtHz | 80.1 dB |
+| all three 20 um by 0.5 um, science branch 50 um by 0.25 um | 68.02 deg | 2.70 nV/rtHz | 80.6 dB |
+| mirror at 30 um by 0.75 um, its cascodes and the output cascode 20 um by 0.5 um | 63.45 deg | 2.71 nV/rtHz | 80.6 dB, 73.8 at ss_hot |
+| kept: the same with the output cascode at 40 um by 1 um | 62.30 deg | 2.71 nV/rtHz | 83.4 dB, 75.3 at ss_hot |
 
 A smaller tail folds more current at no cost in supply current, since the
-sinks set it, but the pair loses gm and the noise rises. We kept the mirror
-longer than the fastest choice for the gain at the hot corners.
+sinks set it, but the pair loses gm and the noise rises. The smaller output
+cascode gave 1 deg more but cost about 1.6 dB of gain at ss_hot and ff_hot, and
+it raised the science block bench's residual at tt from 0.31 % to 0.50 %
+(csa_science, tt, schematic), so we kept it at 40 um by 1 um. The first
+drawing of this fix had it at 20 um by 0.5 um and read 61.35 deg at tt with
+the three blocks extracted. We kept the mirror longer than the fastest
+choice for the gain at the hot corners.

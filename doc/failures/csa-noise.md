@@ -45,5 +45,5 @@ remains: the noise falls as the square root of it, so 2.2 nV/rtHz needs about
 ## Fix
 Not met. The amplifier stays at 1.49 mA with 2.75 nV/rtHz at 10 MHz, and the
 ENC bench shows what that costs against the specification's 2000 e-. The
-smaller mirror and output cascode of the note on the calibration margin give
+smaller mirror of the note on the calibration margin gives
 2.71 nV/rtHz (csa_noise, tt, schematic).

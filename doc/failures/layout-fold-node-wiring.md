@@ -25,6 +25,6 @@ centre and clears LU.a. The margin at ff_cold stays thin, since tail still
 puts about 67 fF on each fold node, most of it through the pair's finger strips.
 
 After the bias revision the margin fell to 54.19 deg at tt. The wiring was not
-the cause, and the fold nodes still carry 190 and 187 fF in the redrawn block.
-The note on the calibration margin gives the cause and the smaller mirror and
-output cascode that brought it back to 61.35 deg at tt.
+the cause, and the fold nodes still carry about 190 fF each in the redrawn block.
+The note on the calibration margin gives the cause and the smaller mirror and its
+cascodes that brought it back to 60.29 deg at tt.
