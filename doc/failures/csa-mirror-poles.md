@@ -60,6 +60,13 @@ corner, gains in dB, the least over 0.35 to 0.60 V. The redrawn csa_amp is
 clean in DRC, matches in LVS and reads 60.39 to 63.43 deg with its own
 configuration, least at tt (`signoff run signoff/csa_amp.toml -j 2`).
 
+The bench steps the release switch's gate by 25 to 100 mV, which can miss the
+worst resistance. Hand runs of the same deck with 10 mV steps from 0.75 to
+0.95 V give 59.94 deg at tt, 60.78 at ss_cold and 60.25 at ff_cold (three
+blocks extracted), against 60.29, 62.34 and 60.62 from the bench's own
+states. The planted science-load fault still takes the margin to 19.29 deg
+(hand run, tt, schematic).
+
 The noise is 2.71 nV/rtHz at 10 MHz and 3.95 nV/rtHz at 1 MHz at tt, where it
 was 2.75 and 3.95, and 3.19 nV/rtHz at 10 MHz at ss_hot, where it was 3.21
 (csa_noise, schematic). The amplifier still draws 1.49 mA.
@@ -68,7 +75,8 @@ The science residual moves both ways. On the science block bench it is
 0.31 % at tt (was 0.19 %), 0.03 % at ss_hot (0.27 %), 0.51 % at ff_cold
 (1.05 %) and 1.18 % at ff_hot (1.68 %), and inp falls to -51 mV at tt (-55 mV)
 (csa_science, schematic). In the channel baseline_sci reads 0.61 % at tt,
-where it read 0.44 % (three blocks extracted, tt). On the block bench the
+1.14 % at ff_cold and 1.57 % at ff_hot, where it read 0.44, 1.54 and 2.03 %
+(three blocks extracted). On the block bench the
 residual is mostly how far out recovers in the 9 ns after the SAR switch
 closes on the previous crossing's sample, which the output does against the
 push branch alone, since the output cascode idles off in science mode. At
