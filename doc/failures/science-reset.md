@@ -24,16 +24,16 @@ switch in the SAR model are the next steps if the row stays unmet.
 We bootstrapped the science switch's gate from inp, the switch's low side, as
 the integrator's switches are: a 1.35 pF capacitor charged to vdd while gs is
 low, then lifted onto the gate. The gate reached 1.47 V at tt with inp near
-0.34 V. On the science block bench the residual did not improve
+0.34 V. On the science block bench the residual did not improve much
 (csa_science, schematic, with the mirror of the note on the calibration
 margin).
 
 | corner | plain gate | bootstrapped gate |
 |---|---|---|
-| tt | 0.50 % | 0.70 % |
-| ss_hot | 0.25 % | 0.28 % |
-| ff_cold | 0.36 % | 0.29 % |
-| ff_hot | 1.04 % | 0.93 % |
+| tt | 0.31 % | 0.63 % |
+| ss_hot | 0.03 % | 0.03 % |
+| ff_cold | 0.51 % | 0.43 % |
+| ff_hot | 1.18 % | 1.10 % |
 | ss_cold | latched low | latched low |
 
 The switch is no longer what limits the reset. After the full-scale charge out
