@@ -35,7 +35,9 @@ vinj gate inp dc 0 ac 1
 xamp gate v_rst out mode 0 ib_csa vdda 0 csa_amp
 
 * next stage
-vls ls 0 0
+* The level-shift switch stays weakly on, tens of MOhm, so that the follower's
+* gate has a DC path at the level LS leaves on it.
+vls ls 0 0.25
 xbuf out buf ls v_ls ib_buf vdd 0 buffer
 
 .control

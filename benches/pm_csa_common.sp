@@ -36,6 +36,11 @@ xsw inp gsw out 0 sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=1
 lhold inp out 1meg
 
 * next stages: the buffer with its level shift, the SAR's switch and 1 pF
+* Outside the hard reset the level-shift switch stays weakly on, tens of MOhm.
+* Fully off, it left the follower's gate without a DC path, and the operating
+* point put it near 0.7 V by leakage, with the follower almost off, where it
+* really holds the level sampled from v_ls. A 1 MH inductor in its place broke
+* the operating point of one release state.
 vls ls 0 0
 xbuf out buf ls v_ls ib_buf vdd 0 buffer
 vsar sar 0 0
@@ -54,7 +59,7 @@ foreach state 2 1.0 0.9 0.85 0.8 0.775 0.75 0.725 0.7 0.65 0 -1
   else
     alter vrst dc = 0
     alter vhold dc = $&supply
-    alter vls dc = 0
+    alter vls dc = 0.25
     if $state = 0
       alter vsw dc = 0
     else
