@@ -114,3 +114,11 @@ it raised the science block bench's residual at tt from 0.31 % to 0.50 %
 drawing of this fix had it at 20 um by 0.5 um and read 61.35 deg at tt with
 the three blocks extracted. We kept the mirror longer than the fastest
 choice for the gain at the hot corners.
+
+The bench then got the DC path for the follower's gate that the cause above
+calls for: outside the hard reset the level-shift switch stays weakly on, which
+puts the gate within 2 mV of `v_ls` at tt where it had floated to 0.72 V. With
+the bias filters' bypass switches drawn in as well, pm_csa_cal reads 61.9 deg
+at tt, 64.5 at ss_cold, 65.0 at ss_hot, 60.6 at ff_cold and 63.2 at ff_hot, and
+pm_csa_sci 70.2 deg at tt (`signoff sim signoff/ottava.toml`, the three drawn
+blocks extracted).
