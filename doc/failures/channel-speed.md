@@ -73,7 +73,7 @@ through (0.4769 V of full-scale output, function deck by hand). The shared
 bench sets gmin to 1e-10 S. At 0.35 V that is about 35 pA from each of the integrator's floating
 inputs, a few microvolts on Cf over a crossing (an estimate, not a run).
 
-## Still open
+## Stops inside the crossings
 The clean-clone sign-off run of the revised blocks (trapezoidal rule, KLU, gmin
 at 1e-10 S) stopped channel runs with a timestep too small on vdd again, among
 them function at ff_cold (617 ns), baseline_cal at ff_cold, startup at ff_hot
@@ -88,11 +88,72 @@ the default sparse solver in place of KLU:
 | function, tt sample 7 | 0.4724 V | 0.4724 V (413 s) |
 | inl_cal, ff_hot | stops at 1.50 us | stops at 0.96 us |
 
-The sparse solver carries some of these decks and not others, so it is no cure,
-and the shared bench keeps KLU until the cause is found; the stopped runs are on
-the pending list. The failures now fall inside the crossings, mostly at the fast
-corners, where the first build's ran through, so the revised blocks' bootstrap
-and class AB nodes are where we look next.
+The sparse solver carries some of these decks and not others, so it is no cure.
+
+We then ran the decks that signoff wrote for function at ff_cold and inl_cal at
+ff_hot by hand, saving every node. They stopped at the same instants as in
+sign-off, 617.49 ns and 1503.97 ns, each 0.85 ns after a falling clock edge,
+with the step cut from about 70 ps to 1.25e-21 s at the next point. A Newton
+iteration limit of 100 in place of 10 (itl4) stopped the function deck at the
+same 617.488 ns. At both instants the sampling switch on buf was turning off,
+and its bootstrap nodes were where no working switch should be:
+
+| node of the buf switch | on, before the edge | at the stop (function, ff_cold) |
+|---|---|---|
+| gate | 1.60 V | 0.18 V, falling |
+| top plate of cboot | 1.60 V | 0.88 V at its lowest, 0.44 V under vdd |
+| bottom plate | 0.42 V | -0.08 V at its lowest |
+| mlift's gate (pass) | 0.42 V | flipping up from 0.01 V to 0.27 V |
+
+baseline_cal at ff_cold stopped at the same 617.49 ns. Most of the other stops
+of that sign-off run fall 1.4 to 2.7 ns after a rising clock edge, where the
+PHI2 switch has just turned off and the PHI1 switches turn on.
+
+## Cause
+The switch's mlift carries the top plate onto the gate. Its gate followed the
+bottom plate through mpasson, which the switch gate drives, and only mpassoff,
+also driven by the switch gate, could release it. At turn-off the pull-down
+therefore discharged the gate with mlift still hard on. It drained cboot's top
+plate through mlift, and once the gate was low enough mcharge conducted too, so
+vdd fed the pull-down through mcharge, the top plate and mlift until pass
+flipped, about 0.5 ns after the edge. Meanwhile the top plate stood 0.44 V under
+vdd, forward-biasing the junction of mcharge's vdd terminal in the top plate's
+well, and the bottom plate was pushed under ground. Every bootstrapped switch
+does this at every opening, and the runs stopped on one such flip. We did not
+find which device's equations failed to converge at that point; the supply
+takes the blame because all of the crowbar current comes through it.
+
+## Fix
+A PMOS from vdd, driven by the switch's own clock (mrelease, 1 um by 0.13 um),
+replaces mpassoff in the switch of int_sc. It takes pass to vdd as soon as the
+clock falls, so mlift is off before the gate has fallen. While the switch is
+off the top plate rests at vdd, so pass at vdd keeps mlift off as mpassoff did,
+and while it is on the device is off with its gate at vdd. The lowest top plate
+of the buf switch over the function run at ff_cold rose from 0.874 V to
+1.060 V. Its gate stands 29 mV higher while on (1.632 V against 1.603 V late in
+period 27 of the same runs), since mpassoff's gate no longer loads it.
+
+These are hand runs of the decks that signoff wrote in the clean-clone run
+(cal_cap, slow_reset and csa_amp extracted), with bias, buffer, int_sc and
+int_ota taken from this revision and the options of the shared channel bench
+unchanged:
+
+| deck, corner | sign-off run | with the fix |
+|---|---|---|
+| function, ff_cold | stops at 617 ns | 0.5126 V, runs through |
+| function, tt | 0.47385 V | 0.47348 V (-0.08 %) |
+| inl_cal, ff_hot | stops at 1.50 us | runs through, INL 3.44 % |
+| inl_sci, ff_hot | stops at 0.55 us | runs through, INL 0.557 % |
+| baseline_cal, ff_hot | stops at 0.88 us | runs through, residual 2.20 % |
+
+The INL at ff_hot is over the specification's 0.5 %, with its worst point at
+the first charged crossing (-3.44 %), as the sign-off run's ff_cold INL has
+(1.73 %, same point). That is the integrator's linearity and is open.
+
+PHI1's falling edge also kicks the OTA's first-stage CMFB refresh nodes to
+-0.29 V and the load replica's diode vx, which has only its own gate as
+capacitance, to -0.28 V. They recover within 0.3 ns and no run stopped there,
+so we left them.
 
 ## Warm-up crossings
 The first crossing after the operating point reads within 0.07 mV of the next
