@@ -3,12 +3,14 @@
 * between the gate and the bottom plate's source pre, so the gate is about vdd
 * above pre. The bottom plate charges from pre, not from the switched node: on
 * buf and v_refi that charge would be a kick of 0.12 pC at every closing.
-* The clock, not the gate, turns mlift off. Released by the falling gate, mlift
-* stayed on while the pull-down drained cboot, top fell 0.45 V under vdd onto
-* mcharge's junction, and the channel runs stopped there at the fast corners.
+* The clock, not the gate, turns mlift off and puts the bottom plate on pre.
+* Driven from the gate alone, the top plate fell 0.4 V under vdd onto mcharge's
+* junction and the bottom plate 0.3 V under ground at each edge, and the channel
+* runs stopped there at the fast corners.
 .subckt int_sc_switch a b pre clk clkb vdd vss wsw=6u cbw=12u
 xmbot bot clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate to ground while off
 xmfollow bot gate pre vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate to pre while on
+xmplate bot clk pre vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate to pre from the clock edge, before the gate has risen
 xmcharge top gate vdd top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate to vdd while off; its well rides on top
 xmlift gate pass top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ top plate onto the gate while on
 xmrelease pass clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns mlift off at the falling clock, before the gate falls

@@ -118,33 +118,53 @@ plate through mlift, and once the gate was low enough mcharge conducted too, so
 vdd fed the pull-down through mcharge, the top plate and mlift until pass
 flipped, about 0.5 ns after the edge. Meanwhile the top plate stood 0.44 V under
 vdd, forward-biasing the junction of mcharge's vdd terminal in the top plate's
-well, and the bottom plate was pushed under ground. Every bootstrapped switch
-does this at every opening, and the runs stopped on one such flip. We did not
-find which device's equations failed to converge at that point; the supply
-takes the blame because all of the crowbar current comes through it.
+well, and the bottom plate was pushed under ground.
+
+Turn-on did the same the other way. The bottom plate floated between mbot
+turning off and the rising gate turning mfollow on, so when mlift tipped the top
+plate's charge onto the gate both plates fell together. With the turn-off
+change alone (below), the precharge switch's top plate fell to 0.995 V and its
+bottom plate to -0.28 V at turn-on in the function run at ff_cold.
+
+Every bootstrapped switch does this at every edge, and the runs stopped on such
+an edge. We did not find which device's equations failed to converge there;
+the supply takes the blame because the crowbar current comes through it.
 
 ## Fix
-A PMOS from vdd, driven by the switch's own clock (mrelease, 1 um by 0.13 um),
-replaces mpassoff in the switch of int_sc. It takes pass to vdd as soon as the
-clock falls, so mlift is off before the gate has fallen. While the switch is
-off the top plate rests at vdd, so pass at vdd keeps mlift off as mpassoff did,
-and while it is on the device is off with its gate at vdd. The lowest top plate
-of the buf switch over the function run at ff_cold rose from 0.874 V to
-1.060 V. Its gate stands 29 mV higher while on (1.632 V against 1.603 V late in
-period 27 of the same runs), since mpassoff's gate no longer loads it.
+Two devices driven by the switch's own clock take over from the gate:
+
+| device | size | what it does |
+|---|---|---|
+| mrelease, PMOS from vdd to pass, replacing mpassoff | 1 um by 0.13 um | takes pass to vdd as soon as the clock falls, so mlift is off before the gate falls |
+| mplate, NMOS from pre to the bottom plate | 1 um by 0.13 um | puts the bottom plate on pre at the rising clock, before the gate has risen |
+
+While the switch is off its top plate rests at vdd, so pass at vdd keeps mlift
+off as mpassoff did, and while it is on mrelease is off with its gate at vdd.
+Over the function run at ff_cold the lowest bottom plate of the four clocked
+switches rose from -0.28 V to -0.03 V, and the lowest top plate from 0.87 V to
+1.09 V. The gate of the buf switch late in period 27 stands at 1.583 V against
+1.603 V before, since the top plate no longer takes charge from vdd through
+mcharge while it is under vdd.
+
+We made the turn-off change first. With it alone, function at ff_cold, inl_cal,
+inl_sci and baseline_cal at ff_hot ran through, but startup at ff_hot stopped
+at 879.7 ns, where the late phase closes the v_refi switch and opens the
+precharge switch at the same instant. The turn-on change carries that run too.
 
 These are hand runs of the decks that signoff wrote in the clean-clone run
 (cal_cap, slow_reset and csa_amp extracted), with bias, buffer, int_sc and
 int_ota taken from this revision and the options of the shared channel bench
 unchanged:
 
-| deck, corner | sign-off run | with the fix |
-|---|---|---|
-| function, ff_cold | stops at 617 ns | 0.5126 V, runs through |
-| function, tt | 0.47385 V | 0.47348 V (-0.08 %) |
-| inl_cal, ff_hot | stops at 1.50 us | runs through, INL 3.44 % |
-| inl_sci, ff_hot | stops at 0.55 us | runs through, INL 0.557 % |
-| baseline_cal, ff_hot | stops at 0.88 us | runs through, residual 2.20 % |
+| deck, corner | sign-off run | turn-off change | both changes |
+|---|---|---|---|
+| function, ff_cold | stops at 617 ns | 0.5126 V | 0.5125 V |
+| function, tt | 0.47385 V | 0.47348 V | 0.47312 V (-0.15 %) |
+| inl_cal, tt | 0.757 % | 0.763 % | not run |
+| inl_cal, ff_hot | stops at 1.50 us | INL 3.44 % | IH2 |
+| inl_sci, ff_hot | stops at 0.55 us | INL 0.557 % | SIH2 |
+| baseline_cal, ff_hot | stops at 0.88 us | residual 2.20 % | BCH2 |
+| startup at ff_hot, settling run to 1 us | stops at 667 ns | stops at 879.7 ns | runs through |
 
 The INL at ff_hot is over the specification's 0.5 %, with its worst point at
 the first charged crossing (-3.44 %), as the sign-off run's ff_cold INL has
