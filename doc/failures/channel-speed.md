@@ -77,8 +77,8 @@ inputs, a few microvolts on Cf over a crossing (an estimate, not a run).
 The clean-clone sign-off run of the revised blocks (trapezoidal rule, KLU, gmin
 at 1e-10 S) stopped channel runs with a timestep too small on vdd again, among
 them function at ff_cold (617 ns), baseline_cal at ff_cold, startup at ff_hot
-and ss_hot, inl_cal at ff_hot and ss_cold, inl_sci at ff_hot, and inl_sci at
-ss_cold at its operating point. We ran some of those decks again by hand with
+and ss_hot, inl_cal at ff_hot and ss_cold, inl_sci at ff_hot, and inl_sci and
+baseline_sci at ss_cold at their operating point. We ran some of those decks again by hand with
 the default sparse solver in place of KLU:
 
 | deck, corner | KLU | sparse solver |
@@ -160,15 +160,38 @@ unchanged:
 |---|---|---|---|
 | function, ff_cold | stops at 617 ns | 0.5126 V | 0.5125 V |
 | function, tt | 0.47385 V | 0.47348 V | 0.47312 V (-0.15 %) |
+| function, ss_cold | 0.42893 V | not run | 0.43035 V (+0.33 %) |
 | inl_cal, tt | 0.757 % | 0.763 % | not run |
-| inl_cal, ff_hot | stops at 1.50 us | INL 3.44 % | IH2 |
-| inl_sci, ff_hot | stops at 0.55 us | INL 0.557 % | SIH2 |
-| baseline_cal, ff_hot | stops at 0.88 us | residual 2.20 % | BCH2 |
+| inl_cal, ff_hot | stops at 1.50 us | INL 3.44 % | INL 3.31 % |
+| inl_sci, ff_hot | stops at 0.55 us | INL 0.557 % | INL 0.557 % |
+| baseline_cal, ff_cold | stops at 617 ns | not run | residual 2.35 % |
+| baseline_cal, ff_hot | stops at 0.88 us | residual 2.20 % | residual 2.24 % |
+| baseline_sci, ss_cold | no operating point | not run | residual 0.670 % |
 | startup at ff_hot, settling run to 1 us | stops at 667 ns | stops at 879.7 ns | runs through |
 
 The INL at ff_hot is over the specification's 0.5 %, with its worst point at
-the first charged crossing (-3.44 %), as the sign-off run's ff_cold INL has
-(1.73 %, same point). That is the integrator's linearity and is open.
+the first charged crossing (-3.31 % with both changes), as the sign-off run's
+ff_cold INL has (1.73 %, same point). That is the integrator's linearity and is
+open.
+
+The operating point of baseline_sci at ss_cold, which sign-off could not find,
+now converges by source stepping, and that run goes through; the sign-off run's
+deck cut to 5 ns still fails at gmin stepping, source stepping and the
+transient operating point. We think the reason is that in the old switch only
+the latch of mlift, mpasson and mpassoff set pass at DC, while now the clock
+sets pass and the bottom plate; we did not test that further.
+
+## Still open
+We did not run again the decks of the other stops: startup at ss_hot and the
+ramped half of startup at ff_hot, inl_sci at ff_cold and at ss_cold, and
+weighting at ss_cold, ff_cold and ff_hot. inl_cal at ss_cold INLSS. Nor did we
+run the mismatch samples. A clean-clone sign-off run of this revision is the
+check for all of them.
+
+Under the trapezoidal rule the bootstrap nodes and some sequencer outputs
+alternate from point to point by 10 to 50 mV between edges, where the step is
+far longer than their time constants. That ringing is there before and after
+the change, and it is a numerical effect of the rule, not of the circuit.
 
 PHI1's falling edge also kicks the OTA's first-stage CMFB refresh nodes to
 -0.29 V and the load replica's diode vx, which has only its own gate as
