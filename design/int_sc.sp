@@ -13,7 +13,7 @@ xmfollow bot gate pre vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xmplate bot clk pre vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate to pre from the clock edge, before the gate has risen
 xmcharge top gate vdd top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate to vdd while off; its well rides on top
 xmlift gate pass top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ top plate onto the gate while on
-xmrelease pass clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns mlift off at the falling clock, before the gate falls
+xmrelease pass clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls mlift's gate to vdd from the falling clock, against mpasson, so mlift is off once the gate is half down
 xmpasson pass gate bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps mlift's gate on the bottom plate, so its oxide sees vdd
 xmstart pass clk bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starts the turn-on
 xmprotect gate vdd low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the pull-down's drain below vdd

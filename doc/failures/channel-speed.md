@@ -135,7 +135,7 @@ Two devices driven by the switch's own clock take over from the gate:
 
 | device | size | what it does |
 |---|---|---|
-| mrelease, PMOS from vdd to pass, replacing mpassoff | 1 um by 0.13 um | takes pass to vdd as soon as the clock falls, so mlift is off before the gate falls |
+| mrelease, PMOS from vdd to pass, replacing mpassoff | 1 um by 0.13 um | pulls pass to vdd from the falling clock, so mlift is off once the gate is half down, where it stayed on until the gate was near 0.2 V |
 | mplate, NMOS from pre to the bottom plate | 1 um by 0.13 um | puts the bottom plate on pre at the rising clock, before the gate has risen |
 
 While the switch is off its top plate rests at vdd, so pass at vdd keeps mlift
