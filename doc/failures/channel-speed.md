@@ -161,7 +161,7 @@ unchanged:
 | function, ff_cold | stops at 617 ns | 0.5126 V | 0.5125 V |
 | function, tt | 0.47385 V | 0.47348 V | 0.47312 V (-0.15 %) |
 | function, ss_cold | 0.42893 V | not run | 0.43035 V (+0.33 %) |
-| inl_cal, tt | 0.757 % | 0.763 % | not run |
+| inl_cal, tt | 0.757 % | 0.763 % | 0.795 % |
 | inl_cal, ff_hot | stops at 1.50 us | INL 3.44 % | INL 3.31 % |
 | inl_sci, ff_hot | stops at 0.55 us | INL 0.557 % | INL 0.557 % |
 | baseline_cal, ff_cold | stops at 617 ns | not run | residual 2.35 % |
@@ -171,8 +171,9 @@ unchanged:
 
 The INL at ff_hot is over the specification's 0.5 %, with its worst point at
 the first charged crossing (-3.31 % with both changes), as the sign-off run's
-ff_cold INL has (1.73 %, same point). That is the integrator's linearity and is
-open.
+ff_cold INL has (1.73 %, same point). At tt the INL went from 0.757 % to
+0.795 % with both changes, over the same limit before and after. That is the
+integrator's linearity and is open.
 
 The operating point of baseline_sci at ss_cold, which sign-off could not find,
 now converges by source stepping, and that run goes through; the sign-off run's
