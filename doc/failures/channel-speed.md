@@ -162,6 +162,7 @@ unchanged:
 | function, tt | 0.47385 V | 0.47348 V | 0.47312 V (-0.15 %) |
 | function, ss_cold | 0.42893 V | not run | 0.43035 V (+0.33 %) |
 | inl_cal, tt | 0.757 % | 0.763 % | 0.795 % |
+| inl_cal, ss_cold | stops at 2.17 us | not run | INL 1.77 % |
 | inl_cal, ff_hot | stops at 1.50 us | INL 3.44 % | INL 3.31 % |
 | inl_sci, ff_hot | stops at 0.55 us | INL 0.557 % | INL 0.557 % |
 | baseline_cal, ff_cold | stops at 617 ns | not run | residual 2.35 % |
@@ -169,11 +170,11 @@ unchanged:
 | baseline_sci, ss_cold | no operating point | not run | residual 0.670 % |
 | startup at ff_hot, settling run to 1 us | stops at 667 ns | stops at 879.7 ns | runs through |
 
-The INL at ff_hot is over the specification's 0.5 %, with its worst point at
-the first charged crossing (-3.31 % with both changes), as the sign-off run's
-ff_cold INL has (1.73 %, same point). At tt the INL went from 0.757 % to
-0.795 % with both changes, over the same limit before and after. That is the
-integrator's linearity and is open.
+The INL at ff_hot and at ss_cold is over the specification's 0.5 %. At ff_hot
+its worst point is the first charged crossing (-3.31 % with both changes), as
+in the sign-off run's ff_cold INL (1.73 %, same point). At tt the INL went from
+0.757 % to 0.795 % with both changes, over the same limit before and after.
+That is the integrator's linearity and is open.
 
 The operating point of baseline_sci at ss_cold, which sign-off could not find,
 now converges by source stepping, and that run goes through; the sign-off run's
@@ -185,9 +186,8 @@ sets pass and the bottom plate; we did not test that further.
 ## Still open
 We did not run again the decks of the other stops: startup at ss_hot and the
 ramped half of startup at ff_hot, inl_sci at ff_cold and at ss_cold, and
-weighting at ss_cold, ff_cold and ff_hot. inl_cal at ss_cold INLSS. Nor did we
-run the mismatch samples. A clean-clone sign-off run of this revision is the
-check for all of them.
+weighting at ss_cold, ff_cold and ff_hot, nor the mismatch samples. A
+clean-clone sign-off run of this revision is the check for all of them.
 
 Under the trapezoidal rule the bootstrap nodes and some sequencer outputs
 alternate from point to point by 10 to 50 mV between edges, where the step is
