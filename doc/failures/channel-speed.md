@@ -164,6 +164,7 @@ unchanged:
 | inl_cal, tt | 0.757 % | 0.763 % | 0.795 % |
 | inl_cal, ss_cold | stops at 2.17 us | not run | INL 1.77 % |
 | inl_cal, ff_hot | stops at 1.50 us | INL 3.44 % | INL 3.31 % |
+| inl_sci, ff_cold | stops at 2.07 us | not run | INL 0.477 % |
 | inl_sci, ff_hot | stops at 0.55 us | INL 0.557 % | INL 0.557 % |
 | baseline_cal, ff_cold | stops at 617 ns | not run | residual 2.35 % |
 | baseline_cal, ff_hot | stops at 0.88 us | residual 2.20 % | residual 2.24 % |
@@ -185,7 +186,7 @@ sets pass and the bottom plate; we did not test that further.
 
 ## Still open
 We did not run again the decks of the other stops: startup at ss_hot and the
-ramped half of startup at ff_hot, inl_sci at ff_cold and at ss_cold, and
+ramped half of startup at ff_hot, inl_sci at ss_cold, and
 weighting at ss_cold, ff_cold and ff_hot, nor the mismatch samples. A
 clean-clone sign-off run of this revision is the check for all of them.
 
