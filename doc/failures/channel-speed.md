@@ -73,12 +73,12 @@ through (0.4769 V of full-scale output, function deck by hand). The shared
 bench sets gmin to 1e-10 S. At 0.35 V that is about 35 pA from each of the integrator's floating
 inputs, a few microvolts on Cf over a crossing (an estimate, not a run).
 
-## Still open
+## Stops inside the crossings
 The clean-clone sign-off run of the revised blocks (trapezoidal rule, KLU, gmin
 at 1e-10 S) stopped channel runs with a timestep too small on vdd again, among
 them function at ff_cold (617 ns), baseline_cal at ff_cold, startup at ff_hot
-and ss_hot, inl_cal at ff_hot and ss_cold, inl_sci at ff_hot, and inl_sci at
-ss_cold at its operating point. We ran some of those decks again by hand with
+and ss_hot, inl_cal at ff_hot and ss_cold, inl_sci at ff_hot, and inl_sci and
+baseline_sci at ss_cold at their operating point. We ran some of those decks again by hand with
 the default sparse solver in place of KLU:
 
 | deck, corner | KLU | sparse solver |
@@ -88,11 +88,117 @@ the default sparse solver in place of KLU:
 | function, tt sample 7 | 0.4724 V | 0.4724 V (413 s) |
 | inl_cal, ff_hot | stops at 1.50 us | stops at 0.96 us |
 
-The sparse solver carries some of these decks and not others, so it is no cure,
-and the shared bench keeps KLU until the cause is found; the stopped runs are on
-the pending list. The failures now fall inside the crossings, mostly at the fast
-corners, where the first build's ran through, so the revised blocks' bootstrap
-and class AB nodes are where we look next.
+The sparse solver carries some of these decks and not others, so it is no cure.
+
+We then ran the decks that signoff wrote for function at ff_cold and inl_cal at
+ff_hot by hand, saving every node. They stopped at the same instants as in
+sign-off, 617.49 ns and 1503.97 ns, each 0.85 ns after a falling clock edge,
+with the step cut from about 70 ps to 1.25e-21 s at the next point. A Newton
+iteration limit of 100 in place of 10 (itl4) stopped the function deck at the
+same 617.488 ns. At both instants the sampling switch on buf was turning off,
+and its bootstrap nodes were where no working switch should be:
+
+| node of the buf switch | on, before the edge | at the stop (function, ff_cold) |
+|---|---|---|
+| gate | 1.60 V | 0.18 V, falling |
+| top plate of cboot | 1.60 V | 0.88 V at its lowest, 0.44 V under vdd |
+| bottom plate | 0.42 V | -0.08 V at its lowest |
+| mlift's gate (pass) | 0.42 V | flipping up from 0.01 V to 0.27 V |
+
+baseline_cal at ff_cold stopped at the same 617.49 ns. Most of the other stops
+of that sign-off run fall 1.4 to 2.7 ns after a rising clock edge, where the
+PHI2 switch has just turned off and the PHI1 switches turn on.
+
+## Cause
+The switch's mlift carries the top plate onto the gate. Its gate followed the
+bottom plate through mpasson, which the switch gate drives, and only mpassoff,
+also driven by the switch gate, could release it. At turn-off the pull-down
+therefore discharged the gate with mlift still hard on. It drained cboot's top
+plate through mlift, and once the gate was low enough mcharge conducted too, so
+vdd fed the pull-down through mcharge, the top plate and mlift until pass
+flipped, about 0.5 ns after the edge. Meanwhile the top plate stood 0.44 V under
+vdd, forward-biasing the junction of mcharge's vdd terminal in the top plate's
+well, and the bottom plate was pushed under ground.
+
+Turn-on did the same the other way. The bottom plate floated between mbot
+turning off and the rising gate turning mfollow on, so when mlift tipped the top
+plate's charge onto the gate both plates fell together. With the turn-off
+change alone (below), the precharge switch's top plate fell to 0.995 V and its
+bottom plate to -0.28 V at turn-on in the function run at ff_cold.
+
+Every bootstrapped switch does this at every edge, and the runs stopped on such
+an edge. We did not find which device's equations failed to converge there;
+the supply takes the blame because the crowbar current comes through it.
+
+## Fix
+Two devices driven by the switch's own clock take over from the gate:
+
+| device | size | what it does |
+|---|---|---|
+| mrelease, PMOS from vdd to pass, replacing mpassoff | 1 um by 0.13 um | pulls pass to vdd from the falling clock, so mlift is off once the gate is half down, where it stayed on until the gate was near 0.2 V |
+| mplate, NMOS from pre to the bottom plate | 1 um by 0.13 um | puts the bottom plate on pre at the rising clock, before the gate has risen |
+
+While the switch is off its top plate rests at vdd, so pass at vdd keeps mlift
+off as mpassoff did, and while it is on mrelease is off with its gate at vdd.
+Over the function run at ff_cold the lowest bottom plate of the four clocked
+switches rose from -0.28 V to -0.03 V, and the lowest top plate from 0.87 V to
+1.09 V. The gate of the buf switch late in period 27 stands at 1.583 V against
+1.603 V before, since the top plate no longer takes charge from vdd through
+mcharge while it is under vdd.
+
+We made the turn-off change first. With it alone, function at ff_cold, inl_cal,
+inl_sci and baseline_cal at ff_hot ran through, but startup at ff_hot stopped
+at 879.7 ns, where the late phase closes the v_refi switch and opens the
+precharge switch at the same instant. The turn-on change carries that run too.
+
+These are hand runs of the decks that signoff wrote in the clean-clone run
+(cal_cap, slow_reset and csa_amp extracted), with bias, buffer, int_sc and
+int_ota taken from this revision and the options of the shared channel bench
+unchanged:
+
+| deck, corner | sign-off run | turn-off change | both changes |
+|---|---|---|---|
+| function, ff_cold | stops at 617 ns | 0.5126 V | 0.5125 V |
+| function, tt | 0.47385 V | 0.47348 V | 0.47312 V (-0.15 %) |
+| function, ss_cold | 0.42893 V | not run | 0.43035 V (+0.33 %) |
+| inl_cal, tt | 0.757 % | 0.763 % | 0.795 % |
+| inl_cal, ss_cold | stops at 2.17 us | not run | INL 1.77 % |
+| inl_cal, ff_hot | stops at 1.50 us | INL 3.44 % | INL 3.31 % |
+| inl_sci, ff_cold | stops at 2.07 us | not run | INL 0.477 % |
+| inl_sci, ff_hot | stops at 0.55 us | INL 0.557 % | INL 0.557 % |
+| baseline_cal, ff_cold | stops at 617 ns | not run | residual 2.35 % |
+| baseline_cal, ff_hot | stops at 0.88 us | residual 2.20 % | residual 2.24 % |
+| baseline_sci, ss_cold | no operating point | not run | residual 0.670 % |
+| startup at ff_hot, settling run to 1 us | stops at 667 ns | stops at 879.7 ns | runs through |
+
+The INL at ff_hot and at ss_cold is over the specification's 0.5 %. At ff_hot
+its worst point is the first charged crossing (-3.31 % with both changes), as
+in the sign-off run's ff_cold INL (1.73 %, same point). At tt the INL went from
+0.757 % to 0.795 % with both changes, over the same limit before and after.
+That is the integrator's linearity and is open.
+
+The operating point of baseline_sci at ss_cold, which sign-off could not find,
+now converges by source stepping, and that run goes through; the sign-off run's
+deck cut to 5 ns still fails at gmin stepping, source stepping and the
+transient operating point. We think the reason is that in the old switch only
+the latch of mlift, mpasson and mpassoff set pass at DC, while now the clock
+sets pass and the bottom plate; we did not test that further.
+
+## Still open
+We did not run again the decks of the other stops: startup at ss_hot and the
+ramped half of startup at ff_hot, inl_sci at ss_cold, and
+weighting at ss_cold, ff_cold and ff_hot, nor the mismatch samples. A
+clean-clone sign-off run of this revision is the check for all of them.
+
+Under the trapezoidal rule the bootstrap nodes and some sequencer outputs
+alternate from point to point by 10 to 50 mV between edges, where the step is
+far longer than their time constants. That ringing is there before and after
+the change, and it is a numerical effect of the rule, not of the circuit.
+
+PHI1's falling edge also kicks the OTA's first-stage CMFB refresh nodes to
+-0.29 V and the load replica's diode vx, which has only its own gate as
+capacitance, to -0.28 V. They recover within 0.3 ns and no run stopped there,
+so we left them.
 
 ## Warm-up crossings
 The first crossing after the operating point reads within 0.07 mV of the next
