@@ -201,8 +201,10 @@ capacitance, to -0.28 V. They recover within 0.3 ns and no run stopped there,
 so we left them.
 
 ## Warm-up crossings
-The first crossing after the operating point reads within 0.07 mV of the next
-one at its end (differential calibration output, tt, schematic), against a
-calibration full scale of 0.44 V. The function, baseline and INL decks
-therefore take crossing 0 as their empty reference, and the weighting deck
-crossing 1.
+With the first build's blocks, the first crossing after the operating point
+read within 0.07 mV of the next one at its end (differential calibration
+output, tt, schematic), against a calibration full scale of 0.44 V. The
+function, baseline and INL decks therefore take crossing 0 as their empty
+reference, and the weighting deck crossing 1. With the revised blocks crossing
+0 reads 1.5 mV under the settled baseline at tt (the note on the channel
+baseline), so that choice is open again and listed.
