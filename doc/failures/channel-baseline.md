@@ -63,6 +63,21 @@ figure compares the third crossing with crossing 0. The last column compares
 the third crossing with the same crossing of a run without the charge, which
 takes the start-up drift out.
 
+## The bypass edge in the same crossing
+The bypass that shorts the reference filters, and since this revision the
+amplifier's own bias filters, opens at the start of crossing 2, which is the
+crossing the deck reads after the full-scale one. The reset that pulls
+`out_sci` back from full scale starts on the same edge, so its kick on the
+amplifier's bias nodes is held by their filters once the bypass has opened.
+With the amplifier's bypass switches the deck read 3.84 % at tt, and 3.89 %
+against the same deck with no charge, where the same deck with those switches
+held off read 2.23 % (hand runs, csa_amp schematic with the smaller mirror).
+In operation the bypass opens once after the supply rises, so this is the
+bench's timing: its empty reference, its full-scale crossing and the crossing
+after it belong after the bypass, in crossings 2 to 4, which costs two more
+crossings a run. The same holds for the INL decks, whose crossing 2 carries a
+charge.
+
 ## Fix
 Not done. The regulation loop has to settle within the reset without giving
 back the noise that its 4 pF saves. Switching its speed with the phases moves
