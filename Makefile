@@ -37,13 +37,13 @@ pending:
 BENCH ?= function
 CORNER ?= tt
 sim: sequencer
-	signoff sim signoff/ottava.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/ottava.toml $(BENCH) --corner $(CORNER) --samples 0
 
 release-bench:
 	mkdir -p build/release && cp .spiceinit build/release/
 	cd build/release && ngspice -b ../../benches/release.sp
 
-# weighting function at tt: one deck of 44 crossings, about 40 minutes of one core
+# weighting function at tt: one deck of 45 crossings, about 40 minutes of one core
 weighting: sequencer
 	mkdir -p build/weighting && cp .spiceinit build/weighting/
 	rm -f build/weighting/weighting.raw build/weighting/weighting.start

@@ -3,18 +3,18 @@ Channel baseline after a full-scale calibration charge
 .include channel_common.sp
 vmode mode_s 0 0
 
-* 0.4 pC early in period 7 of crossing 1; crossings 0 and 2 are empty
-iq inp 0 pulse(0 80u {tzero+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+* 0.4 pC early in period 7 of crossing 3; crossings 2 and 4 are empty
+iq inp 0 pulse(0 80u {tready+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 
-.tran 1n {tzero+48.5*tclk}
+.tran 1n {tready+48.5*tclk}
 
 .control
 save v(out_cal_p) v(out_cal_n)
 run
 let diff = v(out_cal_p)-v(out_cal_n)
-let t1 = tzero+16.25*tclk
-let t2 = tzero+32.25*tclk
-let t3 = tzero+48.25*tclk
+let t1 = tready+16.25*tclk
+let t2 = tready+32.25*tclk
+let t3 = tready+48.25*tclk
 meas tran before_v find diff at=$&t1
 meas tran full_v find diff at=$&t2
 meas tran after_v find diff at=$&t3

@@ -4,19 +4,19 @@ Channel baseline after a full-scale science charge
 .param sar_clock=1
 vmode mode_s 0 {vdd}
 
-* 18 pC early in period 7 of crossing 1; crossings 0 and 2 are empty
-iq inp 0 pulse(0 3.6m {tzero+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+* 18 pC early in period 7 of crossing 3; crossings 2 and 4 are empty
+iq inp 0 pulse(0 3.6m {tready+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 
-.tran 1n {tzero+48.5*tclk}
+.tran 1n {tready+48.5*tclk}
 
 .control
 save v(sci_s)
 run
 
-* sampled science outputs of crossings 0, 1 and 2
-let t2 = tzero+16*tclk
-let t3 = tzero+32*tclk
-let t4 = tzero+48*tclk
+* sampled science outputs of crossings 2, 3 and 4
+let t2 = tready+16*tclk
+let t3 = tready+32*tclk
+let t4 = tready+48*tclk
 meas tran before_v find v(sci_s) at=$&t2
 meas tran full_v find v(sci_s) at=$&t3
 meas tran after_v find v(sci_s) at=$&t4

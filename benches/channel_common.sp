@@ -12,9 +12,14 @@
 * Period 0 of crossing 0 starts on the third rising clock edge after rst_n rises.
 .param trstn={tclk}
 .param tzero={3.5*tclk}
-* .control reads these two as vectors
+* Period 0 of crossing 2, the first crossing after the sequencer's bypass opens.
+* Decks that compare crossings start here: the bypass edge and the start-up drift
+* of crossings 0 and 1 are not what the channel does in operation.
+.param tready={tzero+32*tclk}
+* .control reads these as vectors
 .csparam tclk={tclk}
 .csparam tzero={tzero}
+.csparam tready={tready}
 * Second-order gear stopped at the edge where the sequencer leaves its reset, with
 * a timestep too small on vdd, whatever the supply network; the trapezoidal rule
 * runs through. With KLU the operating point of one mismatch sample failed at the

@@ -3,10 +3,10 @@ Channel function: full-scale calibration charge, differential output
 .include channel_common.sp
 vmode mode_s 0 0
 
-* 0.4 pC as a 5 ns detector pulse early in period 7 of crossing 1
-iq inp 0 pulse(0 80u {tzero+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+* 0.4 pC as a 5 ns detector pulse early in period 7 of crossing 3
+iq inp 0 pulse(0 80u {tready+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 
-.tran 1n {tzero+32.5*tclk}
+.tran 1n {tready+32.5*tclk}
 
 .control
 save v(out_cal_p) v(out_cal_n) v(xfe.phi1) v(xfe.phi2) v(xfe.v_cm)
@@ -14,23 +14,21 @@ run
 let diff = v(out_cal_p)-v(out_cal_n)
 let cm = (v(out_cal_p)+v(out_cal_n))/2
 
-* outputs at the end of the empty crossing 0 and of crossing 1
-* The first crossing after the operating point reads within 0.1 mV of the next
-* (tt), so it serves as the reference.
-let t1 = tzero+16.25*tclk
-let t2 = tzero+32.25*tclk
+* outputs at the end of the empty crossing 2 and of crossing 3
+let t1 = tready+16.25*tclk
+let t2 = tready+32.25*tclk
 meas tran base_v find diff at=$&t1
 meas tran full_v find diff at=$&t2
 meas tran out_cm_v find cm at=$&t2
 let out_fs_v = full_v-base_v
 print out_fs_v
 
-* output common mode against v_cm at the end of each integrating period of crossing 1
+* output common mode against v_cm at the end of each integrating period of crossing 3
 let cm_high_mv = -1e9
 let cm_low_mv = 1e9
 let k = 0
 while k < 8
-  let t = tzero+(24+k+0.95)*tclk
+  let t = tready+(24+k+0.95)*tclk
   meas tran cm_k find cm at=$&t
   meas tran v_cm_k find v(xfe.v_cm) at=$&t
   let cm_high_mv = max(cm_high_mv, (cm_k-v_cm_k)*1e3)
@@ -39,9 +37,9 @@ while k < 8
 end
 print cm_high_mv cm_low_mv
 
-* smallest non-overlap gap at half supply over the integrating periods of crossing 1
+* smallest non-overlap gap at half supply over the integrating periods of crossing 3
 let half = @vsupply[dc]/2
-let start = tzero+24*tclk
+let start = tready+24*tclk
 meas tran g12a trig v(xfe.phi1) val=$&half fall=1 td=$&start targ v(xfe.phi2) val=$&half rise=1 td=$&start
 meas tran g12b trig v(xfe.phi1) val=$&half fall=8 td=$&start targ v(xfe.phi2) val=$&half rise=8 td=$&start
 meas tran g21a trig v(xfe.phi2) val=$&half fall=1 td=$&start targ v(xfe.phi1) val=$&half rise=2 td=$&start

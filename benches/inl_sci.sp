@@ -4,17 +4,17 @@ Channel science INL: charge sweep over consecutive crossings
 .param sar_clock=1
 vmode mode_s 0 {vdd}
 
-* charges of 18 pC times the fraction, early in period 7 of crossings 1 to 6
+* charges of 18 pC times the fraction, early in period 7 of crossings 3 to 8
 * The order is not monotonic, so a memory of the previous crossing shows as a residual.
 .param full=3.6m
-iq1 inp 0 pulse(0 {0.50*full} {tzero+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
-iq2 inp 0 pulse(0 {0.01*full} {tzero+39.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
-iq3 inp 0 pulse(0 {1.00*full} {tzero+55.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
-iq4 inp 0 pulse(0 {0.10*full} {tzero+71.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
-iq5 inp 0 pulse(0 {0.75*full} {tzero+87.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
-iq6 inp 0 pulse(0 {0.25*full} {tzero+103.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq1 inp 0 pulse(0 {0.50*full} {tready+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq2 inp 0 pulse(0 {0.01*full} {tready+39.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq3 inp 0 pulse(0 {1.00*full} {tready+55.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq4 inp 0 pulse(0 {0.10*full} {tready+71.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq5 inp 0 pulse(0 {0.75*full} {tready+87.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq6 inp 0 pulse(0 {0.25*full} {tready+103.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 
-.tran 1n {tzero+112.5*tclk}
+.tran 1n {tready+112.5*tclk}
 
 .control
 save v(sci_s) v(out_sci) v(inp)
@@ -30,25 +30,25 @@ let unset = 1e9
 * lowest input over the charged crossings
 * The grounded reset switches conduct if inp falls below 0 V.
 let inp_min_v = unset
-let start = tzero+16*tclk
+let start = tready+16*tclk
 meas tran inp_min_v min v(inp) from=$&start
 if inp_min_v = unset
   let failed = 1
 end
 
-* reference from the empty crossing 0
+* reference from the empty crossing 2
 let reference_v = unset
-let t = tzero+16*tclk
+let t = tready+16*tclk
 meas tran reference_v find v(sci_s) at=$&t
 if reference_v = unset
   let failed = 1
 end
 
-* crossings 1 to 6 less the reference
+* crossings 3 to 8 less the reference
 let index = 0
 while index < length(fraction)
   let output_v = unset
-  let t = tzero+(16*(index+1)+16)*tclk
+  let t = tready+(16*(index+1)+16)*tclk
   meas tran output_v find v(sci_s) at=$&t
   if output_v = unset
     let failed = 1

@@ -3,13 +3,14 @@ Channel power: mean supply over two whole calibration crossings
 .include channel_common.sp
 vmode mode_s 0 0
 
-.tran 1n {tzero+48*tclk}
+.tran 1n {tready+32*tclk}
 
 .control
 save i(vsupply) i(vi_bias) i(vi_csa) i(vi_buf) i(vi_int) i(vi_seq)
 run
-let from = tzero+16*tclk
-let to = tzero+48*tclk
+* crossings 2 and 3, after the bypass
+let from = tready
+let to = tready+32*tclk
 meas tran supply_a avg i(vsupply) from=$&from to=$&to
 let power_mw = -supply_a*@vsupply[dc]*1e3
 print power_mw

@@ -28,8 +28,9 @@ START = 3.5 * PERIOD
 CROSSING = 16 * PERIOD
 READ = 16.25 * PERIOD
 CHARGE = 4e-15
-REFERENCE = 1
-FIRST = 2
+# Crossing 2 is the first after the sequencer's bypass opens.
+REFERENCE = 2
+FIRST = 3
 CS_OVER_CF = 0.25
 
 

@@ -65,18 +65,33 @@ takes the start-up drift out.
 
 ## The bypass edge in the same crossing
 The bypass that shorts the reference filters, and since this revision the
-amplifier's own bias filters, opens at the start of crossing 2, which is the
-crossing the deck reads after the full-scale one. The reset that pulls
-`out_sci` back from full scale starts on the same edge, so its kick on the
-amplifier's bias nodes is held by their filters once the bypass has opened.
-With the amplifier's bypass switches the deck read 3.84 % at tt, and 3.89 %
-against the same deck with no charge, where the same deck with those switches
-held off read 2.23 % (hand runs, csa_amp schematic with the smaller mirror).
-In operation the bypass opens once after the supply rises, so this is the
-bench's timing: its empty reference, its full-scale crossing and the crossing
-after it belong after the bypass, in crossings 2 to 4, which costs two more
-crossings a run. The same holds for the INL decks, whose crossing 2 carries a
-charge.
+amplifier's own bias filters, opens at the start of crossing 2. The baseline decks used
+to read their crossing after the full-scale one there, and every deck read its
+first charged crossing a quarter period after that edge. The reset that pulls `out_sci` back
+from full scale starts on the same edge, so its kick on the amplifier's bias
+nodes is held by their filters once the bypass has opened. With the
+amplifier's bypass switches the deck read 3.84 % at tt, and 3.89 % against the
+same deck with no charge, where the same deck with those switches held off
+read 2.23 % (hand runs, csa_amp schematic with the smaller mirror).
+
+In operation the bypass opens once after the supply rises, so this was the
+bench's timing. The channel bench now defines `tready`, period 0 of crossing 2,
+and the function, power, baseline and INL decks place their empty reference
+there and their charges in the crossings after it. The weighting deck's
+reference is crossing 2 and its first impulse is in crossing 3. That costs the
+baseline and INL decks two more crossings a run, and the weighting deck one.
+
+| deck, corner | crossings 0 to 2 | from `tready` |
+|---|---|---|
+| baseline_cal, tt | 3.84 % | 2.18 % |
+| inl_cal, ff_hot | 3.31 % | 0.32 % |
+| function, tt | 0.47312 V | 0.47333 V |
+| function, tt, output common mode against `v_cm` | down to -330 mV | -2.8 to +15.1 mV |
+
+The left column is from the hand runs in this note and in the note on channel
+speed, the right from `signoff sim` of the moved decks (cal_cap, slow_reset and
+csa_amp extracted, the rest schematic). What is left in baseline_cal is the
+amplifier's own memory above.
 
 ## Fix
 Not done. The regulation loop has to settle within the reset without giving

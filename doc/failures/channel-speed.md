@@ -203,8 +203,9 @@ so we left them.
 ## Warm-up crossings
 With the first build's blocks, the first crossing after the operating point
 read within 0.07 mV of the next one at its end (differential calibration
-output, tt, schematic), against a calibration full scale of 0.44 V. The
-function, baseline and INL decks therefore take crossing 0 as their empty
-reference, and the weighting deck crossing 1. With the revised blocks crossing
-0 reads 1.5 mV under the settled baseline at tt (the note on the channel
-baseline), so that choice is open again and listed.
+output, tt, schematic), against a calibration full scale of 0.44 V, so the
+decks took crossing 0 as their empty reference. With the revised blocks
+crossing 0 reads 1.5 mV under the settled baseline at tt, and crossing 2 starts
+with the sequencer's bypass edge (the note on the channel baseline). The decks
+that compare crossings now start at `tready`, period 0 of crossing 2, which
+costs two crossings a run and one in the weighting deck.
