@@ -64,6 +64,12 @@ operating point all failed, also with gmin at 1e-10 S), so that corner has no
 1e-4 figure. The inl_cal run at tt at 1e-4 reached its operating point only
 through ngspice's transient operating point. We keep 1e-3.
 
+Looser absolute tolerances do not buy speed either. With `abstol=1e-10` and
+`vntol=1e-5` beside `reltol=1e-3`, the function deck of the revised blocks at tt
+stopped at 48.7 ns with a timestep too small on vdd, where the sequencer leaves
+its reset, and the same deck at the defaults ran through in 408 s (hand runs of
+the deck that `signoff sim` wrote, three drawn blocks extracted).
+
 ## Operating point
 With the trapezoidal rule, mismatch sample 7 at tt then failed at its operating
 point: gmin and source stepping failed and the transient operating point
