@@ -81,8 +81,12 @@ module sequencer (
             if (next_period == 4'd0) begin
                 mode_q <= mode_sync[1];
                 if (crossings != 2'd3) crossings <= crossings + 2'd1;
-                if (crossings == 2'd2) bypass_q <= 1'b0;
             end
+
+            // The bypass opens in the hold period before the third crossing.
+            // Opened with that crossing's reset, the filters kept the reset's
+            // kick on the bias lines (note on the channel baseline).
+            if (next_period == 4'd15 && crossings == 2'd2) bypass_q <= 1'b0;
         end
 
     // Falling-edge decodes

@@ -120,7 +120,7 @@ module sequencer_tb;
         e_phi2     = low_half && k >= 8;
         e_irst     = (k == 0 && low_half) || k == 1;
         e_frame    = k == 0;
-        e_bypass   = crossing < 2;
+        e_bypass   = offset < 31;
         e_mode     = mode_at_edge[start_edge + 16 * crossing - 2];
         return {e_mode, e_rst, e_ls, e_release, e_hold_off, e_phi1, e_phi2, e_irst, e_bypass, e_frame};
     endfunction
@@ -262,7 +262,7 @@ module sequencer_tb;
     always @(negedge bypass)
         if (rst_n === 1'b1 && started) begin
             bypass_periods = edge_index - start_edge;
-            if (bypass_periods != 32 || $realtime - edge_time[edge_index] > MAX_SKEW)
+            if (bypass_periods != 31 || $realtime - edge_time[edge_index] > MAX_SKEW)
                 fail($sformatf("bypass fell %0d periods after period 0", bypass_periods));
         end
 

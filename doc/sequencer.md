@@ -45,7 +45,7 @@ Period k = 0 to 15 starts at a rising clock edge. All outputs are active high.
 | phi1 | the first half of each of periods 8 to 15, less the gaps |
 | phi2 | the second half of each of periods 8 to 15, less the gaps |
 | mode | changes only at the start of period 0 |
-| bypass | from reset to the start of the third crossing |
+| bypass | from reset to the start of period 15 of the second crossing |
 | frame | period 0 |
 
 `ls` falls half a period before `rst`, so the level shift samples while the CSA
@@ -70,9 +70,11 @@ slow Liberty, with slow edges). If `rst_n` rises closer to an edge than that, E1
 is that edge or the next and the whole sequence moves by one period. The
 synchroniser's second flop gives a metastable first flop a whole period to settle.
 
-`bypass` falls at the rising edge that starts the third crossing, E3 plus 32
-periods, so it spans two whole crossings after the start (the design review,
-finding 4).
+`bypass` falls at the rising edge that starts period 15 of the second
+crossing, E3 plus 31 periods, so it spans at least 32 periods after `rst_n`
+rises (the design review, finding 4). It falls in a hold period rather than
+with the third crossing's reset, because the amplifier's bias filters would
+otherwise keep that reset's kick (the note on the channel baseline).
 
 ## Synthesis
 

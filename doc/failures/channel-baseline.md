@@ -93,6 +93,19 @@ speed, the right from `signoff sim` of the moved decks (cal_cap, slow_reset and
 csa_amp extracted, the rest schematic). What is left in baseline_cal is the
 amplifier's own memory above.
 
+Crossing 2 itself still carried the edge. The ENC bench at tt read every
+impulse 1.5 to 1.7 mV above its reference crossing, impulses in RST and at
+period 15.6 alike, so it refused the weighting function. We ran the baseline
+deck at tt with its charge set to zero. Its three empty crossings read 8.07,
+9.96 and 9.67 mV, so crossing 2 sat 1.6 mV (0.35 % of full scale) under the
+crossings after it. The sequencer now opens the bypass at the start of period
+15 of crossing 1, in the hold, one period before the reset of crossing 2, and
+the same empty run reads 10.22, 9.88 and 9.67 mV. The 0.55 mV left in crossing 2
+falls by about 0.6 a crossing, a time constant near the 0.5 us of the
+amplifier's bias filters, so we take it as their settling from the bypass
+switches' charge (hand run of the decks that `signoff sim` wrote, three drawn
+blocks extracted).
+
 ## Fix
 Not done. The regulation loop has to settle within the reset without giving
 back the noise that its 4 pF saves. Switching its speed with the phases moves
