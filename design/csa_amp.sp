@@ -73,11 +73,15 @@ xa2 an fl at vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xa3 vreg fr at vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xa4 an an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa5 vreg an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Its noise reaches the output through the sinks' 0.4 mS. 4 pF puts the
-* regulation loop near 2 MHz, so above that its noise falls with frequency.
-* Science mode parks the 4 pF on vreg: the science reset needs the output
+* Its noise reaches the output through the sinks' 0.4 mS. 8 pF puts the
+* regulation loop near 1 MHz, so above that its noise falls with frequency.
+* The reset after a full-scale crossing overdrives the fold nodes and slews vreg.
+* With 4 pF vreg overshot and was still settling when the level shift sampled.
+* 8 pF halves the slew and leaves vreg near its level (note on the channel baseline).
+* 73 um is the largest square under MIM.g.
+* Science mode parks the 8 pF on vreg: the science reset needs the output
 * cascode back within a few ns, and there noise does not count.
-xca vreg cag cap_cmim w=52u l=52u
+xca vreg cag cap_cmim w=73u l=73u
 xsca cag mode_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xscb cag mode vreg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcaf vreg vss cap_cmim w=15u l=15u

@@ -358,7 +358,7 @@ def csa_amp():
         "segments": 4,                 # each filter resistor in straight pieces, as the replica's in slow_reset
     }
     capacitors = [  # name, side, top plate, bottom plate, right to left from the load
-        ("xcaf", 15.0, "vreg", "vss"), ("xca", 52.0, "vreg", "cag"), ("xccn", 40.0, "vcnf", "vss"),
+        ("xcaf", 15.0, "vreg", "vss"), ("xca", 73.0, "vreg", "cag"), ("xccn", 40.0, "vcnf", "vss"),
         ("xcns", 40.0, "ns", "vss"), ("xcpg", 40.0, "pg", "vdd"),
     ]
     resistors = [  # name, kind, w, l, ends

@@ -57,11 +57,62 @@ operating point in both runs alike, so it does not depend on the charge.
 | none, csa_amp schematic | 2.21 % | not run | |
 | regulation capacitor 2 pF, schematic | 3.17 % | 2.82 % | `vreg` settles faster but overshoots by 22 mV in the reset |
 | regulation amplifier's tail 90 uA in RST and 10 uA after, schematic | 1.93 % | 3.04 % | the step at the end of RST moves the empty crossing's output by 76 mV, and it drifts 20 mV over three crossings |
+| none, csa_amp schematic, at 5adc236 | 1.76 % | 1.45 % | the reference for the rows below |
+| regulation amplifier's reference `fl` through 1 MOhm and 2 pF, schematic | -0.08 % | -0.45 % | `vreg` no longer sees `fl`'s excursion, but csa_noise reads 9.91 nV/rtHz at 1 MHz, was 3.95 |
+| regulation capacitor 8 pF, schematic | 0.47 % | 0.20 % | kept |
+| regulation capacitor 16 pF, schematic | 0.26 % | 0.05 % | one 104 um square, over MIM.g; two 73 um squares read 0.99 % at ss_hot |
 
 All are hand runs of the sign-off run's baseline_cal deck at tt. The deck's
 figure compares the third crossing with crossing 0. The last column compares
 the third crossing with the same crossing of a run without the charge, which
-takes the start-up drift out.
+takes the start-up drift out. The last four rows come from the deck that
+`signoff sim signoff/ottava.toml baseline_cal --corner tt --schematic` wrote
+at commit 5adc236, with only csa_amp changed, and their reference reads less
+than the 2.21 % of the second row.
+
+### The reset's overdrive
+Sampling the paired runs every tenth of a period shows what drives `vreg`.
+When the reset closes on the full-scale output, the amplifier pulls `out_sci`
+down by 0.25 V within a period. The current this takes is far more than the
+13 uA that folds, and `fl` rises by 86 mV while `fr` falls by 45 mV (tt,
+schematic). The regulation amplifier sees 130 mV between its gates for
+about a period and slews `vreg` at its full tail current. Between the two
+output levels `vreg` only has to rise by 14.5 mV, but with 4 pF it rises by
+22 mV and then settles back with a time constant of about three periods,
+right through the level shift's sample.
+
+Filtering `fl` for the regulation amplifier removes most of the drive, but
+the noise at 1 MHz rose two and a half times. With a noiseless resistor in the
+filter it read the same, so we take it to be noise common to both fold nodes,
+such as the tail's, which cancels only while `fr` follows `fl`. A larger
+regulation capacitor halves the slew, and `vreg` ends the reset 2.6 mV under
+its level instead of 7 mV over it. It then settles with a time constant of
+about seven periods, which moves the output little between the sample and
+the integrating periods. The loop's noise falls with it.
+
+| bench, schematic, tt | 4 pF | 8 pF | 16 pF |
+|---|---|---|---|
+| csa_noise at 10 MHz | 2.71 nV/rtHz | 2.70 nV/rtHz | 2.69 nV/rtHz |
+| csa_noise at 1 MHz | 3.95 nV/rtHz | 3.99 nV/rtHz | 4.06 nV/rtHz |
+| csa_gain, least over 0.35 to 0.60 V | 83.42 dB | 83.41 dB | 83.39 dB |
+| pm_csa_cal | 64.51 deg | 65.90 deg | 66.60 deg |
+| pm_csa_sci | 71.75 deg | 71.75 deg | 71.75 deg |
+
+At the slow corners the overdrive lasts about half a period longer, and the
+level shift's sample falls in its end. There the crossing after full scale
+moves by the following against the same deck with no charge (hand runs of
+the sign-off decks, csa_amp schematic). The ss_cold deck runs with the sparse
+solver, since with KLU it found no operating point for the transient either
+way.
+
+| regulation capacitor | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| 4 pF | 1.45 % | 1.66 % | 2.99 % |
+| 8 pF | 0.20 % | 0.78 % | 1.59 % |
+| 16 pF, two 73 um squares | | 0.99 % | |
+
+The deck's own figures with 8 pF are 0.47 % at tt, 1.15 % at ss_hot and
+1.84 % at ss_cold.
 
 ## The bypass edge in the same crossing
 The bypass that shorts the reference filters, and since this revision the
@@ -79,7 +130,26 @@ crossings a run. The same holds for the INL decks, whose crossing 2 carries a
 charge.
 
 ## Fix
-Not done. The regulation loop has to settle within the reset without giving
-back the noise that its 4 pF saves. Switching its speed with the phases moves
-its offset by far more than the memory it removes. baseline_cal,
+In part. The regulation capacitor is now 8 pF, one 73 um square, the largest
+under MIM.g. The memory at tt falls from 1.45 % to 0.20 % of full scale
+against the same deck with no charge, and at ss_hot from 1.66 % to 0.78 %.
+At ss_cold it is still 1.59 %, where the level shift samples before the
+reset's overdrive has ended. Switching the loop's speed with the phases moves
+its offset by far more than the memory it removes, so the rest needs the
+overdrive to end sooner or the sample to come later. baseline_cal,
 baseline_cal_mismatch, inl_cal and enc_cal stay on the pending list.
+
+The redrawn csa_amp is clean in DRC, matches in LVS and holds pm_csa_cal
+at every corner with its own configuration (`signoff run
+signoff/csa_amp.toml -j 2`, csa_amp extracted).
+
+| run, 8 pF | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pm_csa_cal, csa_amp's configuration | 63.47 | 65.57 | 66.03 | 62.49 | 64.37 |
+| pm_csa_cal, three blocks extracted | 63.30 | 65.35 | 65.83 | 62.35 | 64.14 |
+| pm_csa_sci, three blocks extracted | 70.23 | 73.40 | 73.89 | 65.19 | 65.31 |
+
+Phase margins are in deg. The three-block rows come from `signoff sim
+signoff/ottava.toml` at each corner, where the note on the calibration margin
+gave 60.29 to 63.25 deg for pm_csa_cal and 65.22 to 73.91 deg for pm_csa_sci
+with 4 pF. Power is unchanged, since only a capacitor grew.
