@@ -60,12 +60,13 @@ operating point in both runs alike, so it does not depend on the charge.
 | none, csa_amp schematic, at 5adc236 | 1.76 % | 1.45 % | the reference for the rows below |
 | regulation amplifier's reference `fl` through 1 MOhm and 2 pF, schematic | -0.08 % | -0.45 % | `vreg` no longer sees `fl`'s excursion, but csa_noise reads 9.91 nV/rtHz at 1 MHz, was 3.95 |
 | regulation capacitor 8 pF, schematic | 0.47 % | 0.20 % | kept |
+| 8 pF and the input pair's tail x140 of its diode, 24 uA folding, schematic | -0.05 % | -0.29 % | not kept, see below |
 | regulation capacitor 16 pF, schematic | 0.26 % | 0.05 % | one 104 um square, over MIM.g; two 73 um squares read 0.99 % at ss_hot |
 
 All are hand runs of the sign-off run's baseline_cal deck at tt. The deck's
 figure compares the third crossing with crossing 0. The last column compares
 the third crossing with the same crossing of a run without the charge, which
-takes the start-up drift out. The last four rows come from the deck that
+takes the start-up drift out. The last five rows come from the deck that
 `signoff sim signoff/ottava.toml baseline_cal --corner tt --schematic` wrote
 at commit 5adc236, with only csa_amp changed, and their reference reads less
 than the 2.21 % of the second row.
@@ -110,9 +111,23 @@ way.
 | 4 pF | 1.45 % | 1.66 % | 2.99 % |
 | 8 pF | 0.20 % | 0.78 % | 1.59 % |
 | 16 pF, two 73 um squares | | 0.99 % | |
+| 8 pF, tail x140 | -0.29 % | 0.08 % | 0.81 % |
 
 The deck's own figures with 8 pF are 0.47 % at tt, 1.15 % at ss_hot and
 1.84 % at ss_cold.
+
+The overdrive lasts as long as the left fold node takes to come back, and
+that is paced by the current that folds. A tail of x140 of its diode in place
+of x145 takes 25 uA from the input pair and doubles the folded current to
+24 uA. With 8 pF it brought ss_cold to 0.81 %, with 2.71 nV/rtHz at 10 MHz,
+4.09 nV/rtHz at 1 MHz and 81.55 dB of csa_gain at tt (72.40 dB at ss_hot).
+We did not keep it. pm_csa_sci fell to 58.49 deg at ff_hot, was 65.31, the
+three-block pm_csa_cal deck at ss_cold found no operating point, and the
+start-up deck at tt stopped at 1.42 us with a timestep too small on vdd
+(`signoff sim signoff/ottava.toml` at each corner and a hand run of the
+start-up deck, csa_amp extracted in the first and schematic in the second).
+With 8 pF alone the same start-up deck read 1.29 us, as the pending list
+gives for 4 pF.
 
 ## The bypass edge in the same crossing
 The bypass that shorts the reference filters, and since this revision the
