@@ -20,7 +20,8 @@ error would have taken its 40 us filter to recover.
 
 ## Fix
 An NMOS switch of 1 um by 0.13 um across each of the three filter resistors,
-on the sequencer's `bypass`, which is high from reset to the third crossing.
+on the sequencer's `bypass`, which is high from reset to the hold period
+before the third crossing.
 The amplifier is biased about 0.2 us after the supply reaches 90 %, and the
 hand run then read the startup figure as 1.29 us at tt (schematic amplifier,
 3 us run). The switches' charge moves each filtered node by under 0.1 mV when
