@@ -215,3 +215,112 @@ crossing 0 reads 1.5 mV under the settled baseline at tt, and crossing 2 starts
 with the sequencer's bypass edge (the note on the channel baseline). The decks
 that compare crossings now start at `tready`, period 0 of crossing 2, which
 costs two crossings a run and one in the weighting deck.
+
+## Late-phase stop at ss_cold
+
+### What we saw
+After the switch changes, the start-up bench at ss_cold still stopped in its
+ramped run at 2365.44 ns with a timestep too small on vdd, 4.8 ns after the
+rising clock edge of period 9 in crossing 4. We ran the deck that `signoff sim`
+wrote by hand, with its settled run left out (the ramped run starts from its
+own operating point, so it does not depend on it) and every node saved from
+2.3 us. It stopped at the same instant. The step there had grown to 0.47 ns,
+and the next one failed down to 1.25e-21 s.
+
+The step that failed was the late-phase edge. The late phase p1_e2 had risen
+from 0.40 V to 0.60 V in the last accepted step, so p1_pre had begun to fall
+(1.085 V to 0.977 V) and p1_lb too (1.082 V to 0.954 V). The precharge switch
+was opening and the v_refi switch about to close, the event that stopped the
+ff_hot start-up run before the turn-on change.
+
+We found no block out of its working range at the stop. The switch nodes were
+where a working switch has them.
+
+| node at the stop | value |
+|---|---|
+| gate of the precharge switch, on | 1.551 V |
+| its top plate | 1.54 V to 1.56 V |
+| its bottom plate, on v_boot at 0.599 V | 0.586 V to 0.611 V |
+| gate of the v_refi switch, off | 0.000 V |
+| top plate of the v_refi switch | 1.080 V, at vdd |
+
+The sequencer's floating stack nodes stood up to 0.3 V outside the rails, as
+in every period of the run, not only at the stop. What stood out was the
+trapezoidal rule's ringing after each edge. In the 20 ns before the stop
+phi1_late, the output of the second delay cell, overshot to 1.17 V and then
+swung by up to 0.18 V from one point to the next around vdd, and the
+integrator's p1_preb by up to 0.15 V around ground.
+
+### Cause
+The stop follows the numerics, not the circuit. Two changes that leave the
+circuit as it is moved it to another edge.
+
+| ramped run, ss_cold, hand runs up to 2.5 us | result | time |
+|---|---|---|
+| options of the shared bench (trtol 7) | stops at 2365.44 ns | 9.3 min to the stop |
+| `.options cshunt=1e-16` added | stops at 935.54 ns | 1.8 min |
+| `.options xmu=0.45` added (damped trapezoidal rule) | stops at 935.56 ns | 1.8 min |
+| trtol=3 | runs through | 13.9 min |
+| trtol=1 | runs through | 17.3 min |
+
+935.5 ns lies 0.9 ns after the second rising edge after rst_n rises, where
+run_n rises and releases the reset of twenty flip-flops at once. It is the
+edge of the start sequence where second-order gear stopped in the first build. Both edges switch many gates
+within one long step, from slowly moving nets. run_n drives twenty reset pins
+from one flip-flop, and p1_e2 comes from the deliberately slow inverters of
+the late phase. Newton's iteration then fails at any step size from the last
+accepted point. We did not find which device's equations fail to converge.
+
+With trtol=3 the run took 135 points over the 20 ns before the old stop in
+place of 90, and with trtol=1 210 points. The largest swing of p1_preb fell
+from 0.15 V to 0.033 V and 0.008 V, that of phi1_late from 0.18 V to 0.15 V
+and 0.041 V. These are hand runs of the deck that signoff wrote (cal_cap,
+slow_reset and csa_amp extracted), on a machine shared with up to seven other
+runs, so the times compare with each other only. We started a run under
+backward Euler too and stopped it after 10 minutes to free a core, so it gives
+no result.
+
+### Corner runs with trtol=3
+We ran the start-up bench at three corners with trtol=3 in the shared bench.
+It is not a cure, as these runs show, and it takes about 1.5 times the points
+of trtol=7, which the whole CI run cannot afford, so the shared bench keeps
+the default. `cshunt` stays out too, since it moved the stop and did not remove it.
+
+| corner | run | result |
+|---|---|---|
+| ss_cold | `signoff sim` into build/signoff/startup_ss_cold, 31.5 min | runs through, ready_us 3.450 us, over the specification's 3.0 us |
+| tt | build/signoff/startup_tt, 29.8 min | ready_us 1.123 us |
+| ff_hot | build/signoff/startup_ff_hot, 22.9 min | stops in the ramped run at 3268.37 ns, 2.07 ns after the rising edge of period 8 in crossing 7, so no figure |
+| ss_hot, ff_cold | not run | no figure |
+
+These are runs of the schematics with cal_cap, slow_reset and csa_amp
+extracted, as the configuration names them, three at a time on the shared
+machine. The ff_hot stop lies 2.07 ns after the edge that starts the first
+PHI1 pulse of the crossing. We did not save its nodes. We started the ramped ff_hot run by hand
+with trtol=1 and stopped it before it reached 3.27 us, so it gives no result.
+
+At ss_cold 3.450 us is the last instant the bench measures, not a settling
+time. At crossing 10 the output common mode read 0.4951 V against a settled
+0.5017 V and the baseline 0.3420 V against 0.3450 V, both still outside 1 % of
+full scale. trtol moved the settled common mode as well, from 0.4997 V at 7
+(the sign-off run that stopped) to 0.5017 V at 3, while the
+settled baseline stayed at 0.3450 V.
+
+Damping the trapezoidal rule does not carry the other decks either. With
+`xmu=0.45` the baseline_cal deck at tt of the sequencer that opens its bypass
+in the hold, which had stopped at 1.208 us, ran through (1.75 %), while the
+inl_cal deck at ss_cold, which had stopped at 1.90 us, now stopped at 2.10 us,
+and the function deck at tt moved by -0.13 % (0.47274 V against 0.47333 V).
+These are hand runs of decks that `signoff sim` wrote, three drawn blocks
+extracted.
+
+### Still open
+trtol=3 only moved a stop from ss_cold to ff_hot, so the stops at the
+PHI1 and late-phase edges have no fix yet. Next are the ramped ff_hot run with
+nodes saved near 3268 ns, trtol=1 at ff_hot, and the cost of any tighter
+tolerance on the function and INL decks, which we did not measure. The
+start-up figure at ss_cold misses its limit apart from any numerics. Its
+ramped run's baseline levelled out 3 mV under the settled run's, and its
+common mode still rose by about 0.3 mV a crossing at the end. Whether the two
+runs end in the same state needs a longer run or a closer look at the
+start-up of the amplifier and the integrator.
