@@ -172,6 +172,14 @@ amplifier's bias filters, so we take it as their settling from the bypass
 switches' charge (hand run of the decks that `signoff sim` wrote, three drawn
 blocks extracted).
 
+The ENC bench at tt with that sequencer (4 pF regulation capacitor, `signoff
+sim`) then read the impulses in RST at -0.51 to -0.67 mV and the one at period
+15.6 at -0.53 mV against its reference crossing, with a peak of 4.27 mV, so it
+refused the weighting function for ending at 11.6 % of its peak. That is the
+same 0.55 mV of settling in crossing 2 with the sign turned. The bench needs
+its reference where the bias filters have settled, or the bypass switches
+need less charge, and neither is done yet.
+
 ## Fix
 In part. The regulation capacitor is now 8 pF, one 73 um square, the largest
 under MIM.g. The memory at tt falls from 1.45 % to 0.20 % of full scale
