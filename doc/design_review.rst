@@ -36,8 +36,8 @@ First review
    * - 4
      - Filtered v_rst needs 20 us to settle
      - serious
-     - Bypass switches across both reference filters for two crossings after rst_n
-     - startup bench (0.68 us at ff_hot; 3.28 us at ss_cold and ss_hot, pending)
+     - Bypass switches across both reference filters and the amplifier's bias filters, from rst_n to the hold period before the third crossing
+     - startup bench in the clean-clone sign-off run (1.12 us at ff_cold, 1.29 us at tt; 3.45 us, the end of the run, at ss_cold, ss_hot and ff_hot, pending)
    * - 5
      - 18 pC drops inp below 0 V in science mode
      - serious
@@ -87,12 +87,12 @@ First review
      - 60 dB of gain leaves 0.27 % INL
      - minor
      - 70 dB with a regulated output cascode (see the note on gain)
-     - inl_cal at every corner (0.15 % at tt, 1.05 % at ss_cold, pending)
+     - inl_cal at every corner (0.64 % at ss_cold, the tt run stops, pending; clean-clone sign-off run)
    * - 15
      - Science reset switch saturates at ss_cold
      - minor
      - 20 um science switch, sized by its saturation current
-     - baseline_sci at every corner (2.63 % at ss_cold, pending)
+     - baseline_sci at every corner (0.38 % at ss_cold; 1.33 % at ff_cold and 1.55 % at ff_hot, pending; clean-clone sign-off run)
    * - 16
      - CSA margin at 2 to 6 kOhm and OTA in IRST unmeasured
      - minor

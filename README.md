@@ -35,30 +35,33 @@ prints.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| function_tt | 0.40 to 0.55 V | 0.474 V | sign-off, tt |
-| function | 0.36 to 0.58 V | 0.426 to 0.490 V at four corners; the ff_cold run stops with a timestep too small (unmet), and reads 0.514 V by hand with the sparse solver | sign-off; hand run of its deck |
-| function_mismatch | 0.36 to 0.58 V | 0.468 to 0.476 V in ten tt samples | sign-off |
-| power | at most 3.0 mW | 2.99 mW (amplifier 1.52 mA, integrator 0.55, buffer 0.24, bias 0.13, sequencer 0.04) | sign-off, tt |
-| pm_csa_cal | at least 55 deg | 54.2 deg at tt and 54.3 at ff_cold, 56.8 to 57.7 elsewhere (unmet) | sign-off |
-| pm_csa_sci | at least 55 deg | 59.7 to 72.4 deg | sign-off, five corners |
-| pm_ota | at least 55 deg | 57.8 (ss_cold) to 65.1 deg; 56.9 to 61.6 deg in ten tt samples | sign-off |
-| baseline_cal | at most 1 % | 2.55 % at tt, 4.1 to 4.7 % at ss; 1.9 to 3.6 % in ten tt samples; ff_cold and ff_hot stop (unmet) | sign-off |
-| baseline_sci | at most 1 % | 0.44 % at tt, 0.45 % at ss_hot, 1.54 % at ff_cold, 2.03 % at ff_hot; ss_cold finds no operating point (unmet) | sign-off |
-| inl_cal | at most 0.5 % | 0.76 % at tt, 1.41 % at ss_hot, 1.73 % at ff_cold; two corners stop (unmet) | sign-off |
-| inl_sci | at most 1 % | 0.85 % at tt, 0.94 % at ss_hot; three corners stop (unmet) | sign-off |
-| startup | at most 3.0 us | 3.28 us at ff_cold, 3.45 us at tt and ss_cold; two corners stop (unmet) | sign-off |
-| enc_cal | at most 2000 e- | no figure: the bench refuses a weighting function that ends at 23.9 % of its peak (tt); 2435 e- at tt and 3420 e- at ss_hot before the bias and integrator revision (unmet, estimates) | sign-off; hand runs in the note on ENC |
+| function_tt | 0.40 to 0.55 V | 0.465 V | sign-off, tt |
+| function | 0.36 to 0.58 V | 0.423 V (ss_cold) to 0.520 V (ff_hot) | sign-off, five corners |
+| function_mismatch | 0.36 to 0.58 V | 0.461 to 0.469 V in ten tt samples | sign-off |
+| power | at most 3.0 mW | 2.93 mW (amplifier 1.58 mA, integrator 0.44, buffer 0.24, bias 0.13, sequencer 0.04) | sign-off, tt |
+| pm_csa_cal | at least 55 deg | 62.3 (ff_cold) to 65.8 deg | sign-off, five corners |
+| pm_csa_sci | at least 55 deg | 65.2 to 73.9 deg | sign-off, five corners |
+| pm_ota | at least 55 deg | 57.8 (ss_cold) to 65.1 deg; 58.3 to 61.6 deg in ten tt samples | sign-off |
+| baseline_cal | at most 1 % | 0.56 % at ff_cold, 1.93 to 2.76 % at ff_hot and ss; 0.97 to 1.85 % in ten tt samples; the tt run stops (unmet) | sign-off |
+| baseline_sci | at most 1 % | 0.38 to 0.79 % at tt and ss, 1.33 % at ff_cold, 1.55 % at ff_hot (unmet) | sign-off |
+| inl_cal | at most 0.5 % | 0.12 to 0.41 % at ff and ss_hot, 0.64 % at ss_cold; the tt run stops (unmet) | sign-off |
+| inl_sci | at most 1 % | 0.50 to 0.54 % at ss and ff_cold; the tt and ff_hot runs stop (unmet) | sign-off |
+| startup | at most 3.0 us | 1.12 us at ff_cold, 1.29 us at tt, 3.45 us (the end of the run) at ss and ff_hot (unmet) | sign-off |
+| enc_cal | at most 2000 e- | no figure: the bench refuses the weighting function at tt and ss, whose reference crossing reads 2.6 to 4.3 mV low; one run stops, one misreads PHI1 (unmet) | sign-off; estimates in the note on ENC |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | sign-off |
-| cal_cap, slow_reset | DRC, LVS, pm_csa_cal | clean, matched, 56.2 and 56.4 deg at least | sign-off of each block, extracted |
-| csa_amp | DRC, LVS, pm_csa_cal | clean, matched, 54.4 deg at tt (unmet) | sign-off of the block, extracted |
+| cal_cap, slow_reset | DRC, LVS, pm_csa_cal | clean, matched, 65.2 and 65.4 deg at least | sign-off of each block, extracted |
+| csa_amp | DRC, LVS, pm_csa_cal | clean, matched, 62.5 deg at least | sign-off of the block, extracted |
 
 The revised blocks were designed on their own benches (the notes under
-doc/failures/ give those runs and what they left open), but in the channel the calibration baseline after a
-full-scale crossing lost its 0.1 % of the first build, and with it the
-weighting function's tail, the ENC bench and the INL. The note on the channel
-baseline holds what we know. Some channel runs stop with a timestep too small
-on the supply node, mostly at the fast corners; the note on channel speed
-records the solver and method runs.
+doc/failures/ give those runs and what they left open). In the channel, the
+calibration baseline after a full-scale crossing keeps a memory of that
+crossing in the amplifier's regulated output cascode, which an 8 pF regulation
+capacitor brought under 1 % at tt and ss_hot in hand runs but not at ss_cold,
+and the slower regulation loop leaves the decks' reference crossing a few mV
+low. That drags baseline_cal, the ENC bench and the INL at ss_cold. The note on
+the channel baseline holds what we know. Some channel runs stop with a timestep
+too small on the supply node at clock edges where many gates switch; the note
+on channel speed records the solver, method and tolerance runs.
 
 The weighting function of the first build at tt (`make weighting`, 42
 impulses of 4 fC, schematic) is below; it has not been rerun on the revised
@@ -92,7 +95,7 @@ corner, `make layout` draws the core into build/layout, and `make
 release-bench` prints the reset switch's resistance in each release period.
 
 Runs too long for CI are make targets. `make weighting` runs the weighting
-function at tt (one deck of 44 crossings). `make ranges` runs the block benches
+function at tt (one deck of 45 crossings). `make ranges` runs the block benches
 at the crossings that the specification's ranges allow beyond the corners,
 and `make mode-change` runs the mode-change and over-range decks at tt and
 ss_cold. Both write their tables to doc/runs/.
@@ -112,12 +115,12 @@ ss_cold. Both write their tables to doc/runs/.
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone took 85 minutes on 8 cores, against our
-aim of 30, with up to eight more hand runs beside it for part of that time. Its
-longest runs were the ENC bench (38 minutes at tt, 17 crossings) and the
-start-up bench (31 minutes at tt). Under that load one crossing of the channel
-took about 2.2 minutes of one core (the function deck's two crossings in 271 s
-at tt); on a lightly loaded machine the function deck of a trial merge took 183 s. The channel decks run at
-`reltol=1e-3` under the trapezoidal rule; the note on channel speed records
-what the tolerance, the method and the solver cost, and why the decks take
-crossing 0 as their reference.
+The whole `.ci/run` on a clean clone took 103 minutes on 8 cores with an empty
+HOME, against our aim of 30 and within CI's 120. Its longest runs were the ENC
+bench (31 minutes at tt, 18 crossings) and the start-up bench (28 minutes at
+tt). One crossing of the channel took about 2 minutes of one core under that
+load (the function deck's four crossings in 499 s at tt). The decks that
+compare crossings start at `tready`, the first crossing after the sequencer's
+bypass, which costs each of them two crossings. The channel decks run at
+`reltol=1e-3` under the trapezoidal rule, and the note on channel speed records
+what the tolerance, the method and the solver cost.

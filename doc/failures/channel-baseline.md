@@ -204,3 +204,17 @@ Phase margins are in deg. The three-block rows come from `signoff sim
 signoff/ottava.toml` at each corner, where the note on the calibration margin
 gave 60.29 to 63.25 deg for pm_csa_cal and 65.22 to 73.91 deg for pm_csa_sci
 with 4 pF. Power is unchanged, since only a capacitor grew.
+
+## Sign-off run with the 8 pF capacitor
+In the clean-clone sign-off run of this revision (cal_cap, slow_reset and
+csa_amp extracted) baseline_cal read 0.56 % at ff_cold, 1.93 % at ff_hot, 2.34 %
+at ss_hot and 2.76 % at ss_cold, and 0.97 to 1.85 % in the ten tt samples; the
+tt run stopped with a timestep too small. These are above the paired hand runs,
+because the slower regulation loop also settles slowly after the bypass. The
+ENC bench's impulses in RST read 3.3 mV (tt), 4.3 mV (ss_hot) and 2.6 mV
+(ss_cold) above its reference, crossing 2, where with 4 pF they read 0.5 mV
+under it. So crossing 2 sits a few mV under the later crossings, and every deck
+that takes it as the empty reference reads that as memory. The reference
+belongs later, or the loop has to settle within the bypass, and the start-up
+bench, which also takes crossing 2 of a run from the operating point as
+settled, is open on the same count.
