@@ -215,6 +215,6 @@ ENC bench's impulses in RST read 3.3 mV (tt), 4.3 mV (ss_hot) and 2.6 mV
 (ss_cold) above its reference, crossing 2, where with 4 pF they read 0.5 mV
 under it. So crossing 2 sits a few mV under the later crossings, and every deck
 that takes it as the empty reference reads that as memory. The reference
-belongs later, or the loop has to settle within the bypass, and the start-up
-bench, which also takes crossing 2 of a run from the operating point as
-settled, is open on the same count.
+belongs later, or the loop has to settle within the bypass. The start-up
+bench also takes crossing 2 of a run from its operating point as its settled
+values (note on channel speed).

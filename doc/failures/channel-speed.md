@@ -324,3 +324,16 @@ ramped run's baseline levelled out 3 mV under the settled run's, and its
 common mode still rose by about 0.3 mV a crossing at the end. Whether the two
 runs end in the same state needs a longer run or a closer look at the
 start-up of the amplifier and the integrator.
+
+## Start-up in the sign-off run
+In the clean-clone sign-off run of this revision (trtol at its default, the
+sequencer opening the bypass in the hold, the 8 pF regulation capacitor) every
+start-up run went through. ready_us read 1.12 us at ff_cold and 1.29 us at tt,
+and 3.45 us, the end of the run, at ss_cold, ss_hot and ff_hot. In those three
+the ramped run's output common mode levels out 5 mV (ss_hot) to 15 mV (ff_hot)
+from the settled value, which the bench takes from crossing 2 of a run started
+at its operating point, against a tolerance of 4.4 mV; the baseline comes
+within 2 mV. Either the integrator's common-mode loop keeps a state that its
+start decides, or crossing 2 of the run from the operating point has not
+settled. We have not found which.
+
