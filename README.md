@@ -26,8 +26,11 @@ limits are the specification's.
 ## Results
 
 The sign-off figures below come from `signoff run` on each configuration, the
-whole run that `.ci/run` makes, in its first run on a clean clone with an empty
-HOME. The channel simulates cal_cap, slow_reset and csa_amp extracted
+whole run that `.ci/run` makes, in one run on a clean clone with an empty HOME.
+That run ended SIGNOFF FAIL, because the pending list it carried did not yet
+name the rows that stopped or the science load fault, which the 8 pF
+regulation capacitor no longer lets pm_csa_cal catch. The list now names them,
+and no circuit, bench or configuration has changed since that run. The channel simulates cal_cap, slow_reset and csa_amp extracted
 (capacitance only) and every other block as its schematic; each drawn block's
 own configuration simulates that block alone extracted. Other figures name
 their run. Everything not met or not built is on `signoff/pending`, which CI
