@@ -41,7 +41,7 @@ grep -E "^(FAIL|start:|further)" "$run/$label.log"
 
 # Figures
 status=0
-for figure in samples crossings_checked starts_checked bypass_periods overlaps failures unknown_outputs; do
+for figure in samples crossings_checked starts_checked bypass_periods bypass_amp_periods overlaps failures unknown_outputs; do
     line=$(grep -E "^$figure = -?[0-9]+$" "$run/$label.log" | tail -1)
     if [ -z "$line" ]; then
         echo "seq_bench: figure $figure missing" >&2

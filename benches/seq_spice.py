@@ -21,7 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "seq_spice.sp"
 NETLIST = ROOT / "build" / "rtl" / "sequencer.sp"
 SIGNALS = ["clk", "rst_n", "mode_in", "mode", "rst", "ls", "release", "hold_off",
-           "phi1", "phi2", "irst", "bypass", "frame"]
+           "phi1", "phi2", "irst", "bypass", "bypass_amp", "frame"]
 OUTPUTS = SIGNALS[3:]
 PERIOD = 19.27e-9
 SETUP = 1e-9
@@ -39,7 +39,7 @@ CORNERS = {
 
 # Rises of each output in one crossing
 RISES = {"mode": None, "rst": 1, "ls": 1, "release": 5, "hold_off": 1,
-         "phi1": 8, "phi2": 8, "irst": 1, "bypass": None, "frame": 1}
+         "phi1": 8, "phi2": 8, "irst": 1, "bypass": None, "bypass_amp": None, "frame": 1}
 
 
 def fail(message):
@@ -130,7 +130,7 @@ def check(time, waves, vdd):
     def expected(edge, low_half):
         if edge < start:
             return {"mode": 0, "rst": 1, "ls": 1, "release": 0, "hold_off": 0, "phi1": 0,
-                    "phi2": 0, "irst": 0, "bypass": 1, "frame": 0}
+                    "phi2": 0, "irst": 0, "bypass": 1, "bypass_amp": 1, "frame": 0}
         k = (edge - start) % 16
         crossing = (edge - start) // 16
         mode_edge = start + 16 * crossing - 2
@@ -144,6 +144,7 @@ def check(time, waves, vdd):
             "phi2": int(low_half and k >= 8),
             "irst": int((k == 0 and low_half) or k == 1),
             "bypass": int(crossing < 2),
+            "bypass_amp": int(16 * crossing + k < 15),
             "frame": int(k == 0),
         }
 

@@ -23,7 +23,7 @@ rreset reset_source rst_n 50
 vmode mode_source 0 pwl(0 0 {mode_at} 0 {mode_at+edge} {vdd})
 rmode mode_source mode_in 50
 
-xsequencer clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass frame vdd 0 sequencer
+xsequencer clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass bypass_amp frame vdd 0 sequencer
 
 * Switch-gate loads
 cmode mode 0 200f
@@ -35,17 +35,18 @@ cphi1 phi1 0 200f
 cphi2 phi2 0 200f
 cirst irst 0 200f
 cbypass bypass 0 200f
+cbypass_amp bypass_amp 0 200f
 cframe frame 0 200f
 
 .options method=gear reltol=1e-4
-.save v(clk) v(rst_n) v(mode_in) v(mode) v(rst) v(ls) v(release) v(hold_off) v(phi1) v(phi2) v(irst) v(bypass) v(frame) i(vsupply)
+.save v(clk) v(rst_n) v(mode_in) v(mode) v(rst) v(ls) v(release) v(hold_off) v(phi1) v(phi2) v(irst) v(bypass) v(bypass_amp) v(frame) i(vsupply)
 .tran 20p {38.25*period} 0 100p
 
 .control
 set num_threads=1
 run
 meas tran supply_current avg i(vsupply) from={4.5*19.27n} to={36.5*19.27n}
-wrdata seq_spice.txt v(clk) v(rst_n) v(mode_in) v(mode) v(rst) v(ls) v(release) v(hold_off) v(phi1) v(phi2) v(irst) v(bypass) v(frame)
+wrdata seq_spice.txt v(clk) v(rst_n) v(mode_in) v(mode) v(rst) v(ls) v(release) v(hold_off) v(phi1) v(phi2) v(irst) v(bypass) v(bypass_amp) v(frame)
 quit
 .endc
 .end

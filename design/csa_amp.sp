@@ -15,8 +15,8 @@ xrpg ib pg vss rhigh w=0.5u l=68u
 xcpg pg vdd cap_cmim w=40u l=40u
 * The three filters charge in series, and at start-up the amplifier stayed
 * starved for about 2 us while its tail dragged v_rst down through the input
-* gate (startup bench, tt). The sequencer's bypass shorts each filter until the
-* hold period before the third crossing.
+* gate (startup bench, tt). The sequencer's bypass_amp shorts each filter until
+* the hold period before the second crossing.
 xbpg ib bypass pg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, so its charge moves pg by under 0.1 mV when it opens
 * 20 uA into the sink diode
 xpn nb pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

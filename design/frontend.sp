@@ -10,10 +10,10 @@
 .subckt frontend inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias
 + vdd_bias vdd_csa vdd_buf vdd_int vdd_seq vss
 xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd_bias vss bias
-xcsa inp out_sci v_rst rst release hold_off mode bypass ib_csa ib_rep vdd_csa vss csa
+xcsa inp out_sci v_rst rst release hold_off mode bypass_amp ib_csa ib_rep vdd_csa vss csa
 xbuf out_sci buf ls v_ls ib_buf vdd_buf vss buffer
 xint buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst ib_ota out_cal_p out_cal_n vdd_int vss integrator
-xseq clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass frame vdd_seq vss sequencer
+xseq clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass bypass_amp frame vdd_seq vss sequencer
 
 * estimated wire loads between the blocks, 0.1 fF/um
 * The input node carries a further 0.5 pF for the pad and the bond.
@@ -32,6 +32,7 @@ cw_ib_buf ib_buf vss 15f
 cw_ib_ota ib_ota vss 20f
 cw_ib_rep ib_rep vss 20f
 cw_bypass bypass vss 30f
+cw_bypass_amp bypass_amp vss 20f
 cw_mode mode vss 30f
 cw_rst rst vss 30f
 cw_ls ls vss 25f

@@ -19,6 +19,7 @@ module sequencer (
     output logic phi2,
     output logic irst,
     output logic bypass,
+    output logic bypass_amp,
     output logic frame
 );
 
@@ -57,6 +58,7 @@ module sequencer (
     logic       frame_q;
     logic       mode_q;
     logic       bypass_q;
+    logic       bypass_amp_q;
 
     assign next_period = period + 4'd1;
 
@@ -71,6 +73,7 @@ module sequencer (
             frame_q          <= 1'b0;
             mode_q           <= 1'b0;
             bypass_q         <= 1'b1;
+            bypass_amp_q     <= 1'b1;
         end else begin
             period           <= next_period;
             rst_q            <= (next_period <= 4'd1);
@@ -87,6 +90,11 @@ module sequencer (
             // Opened with that crossing's reset, the filters kept the reset's
             // kick on the bias lines (note on the channel baseline).
             if (next_period == 4'd15 && crossings == 2'd2) bypass_q <= 1'b0;
+
+            // The amplifier's own bias filters open a crossing earlier. Its
+            // regulation loop takes about a crossing to recover from that edge,
+            // and crossing 2, the channel's first in operation, must not see it.
+            if (next_period == 4'd15 && crossings == 2'd1) bypass_amp_q <= 1'b0;
         end
 
     // Falling-edge decodes
@@ -148,6 +156,7 @@ module sequencer (
     sg13g2_buf_4 phi2_driver     (.X(phi2),       .A(phi2_gated));
     sg13g2_buf_4 irst_driver     (.X(irst),       .A(irst_gated));
     sg13g2_buf_4 bypass_driver   (.X(bypass),     .A(bypass_q));
+    sg13g2_buf_4 bypass_amp_driver (.X(bypass_amp), .A(bypass_amp_q));
     sg13g2_buf_4 frame_driver    (.X(frame),      .A(frame_q));
 
 endmodule

@@ -13,12 +13,12 @@ module sequencer_tb;
     parameter real MAX_SKEW = 1.0;
     parameter int REPORT_LIMIT = 20;
 
-    localparam int OUTPUTS = 10;
+    localparam int OUTPUTS = 11;
 
     logic clk = 1'b0;
     logic rst_n;
     logic mode_in = 1'b0;
-    wire  mode, rst, ls, release_phase, hold_off, phi1, phi2, irst, bypass, frame;
+    wire  mode, rst, ls, release_phase, hold_off, phi1, phi2, irst, bypass, bypass_amp, frame;
 
     sequencer dut (
         .clk      (clk),
@@ -33,6 +33,7 @@ module sequencer_tb;
         .phi2     (phi2),
         .irst     (irst),
         .bypass   (bypass),
+        .bypass_amp (bypass_amp),
         .frame    (frame)
     );
 
@@ -43,6 +44,7 @@ module sequencer_tb;
     int overlaps = 0;
     int starts_checked = 0;
     int bypass_periods = -1;
+    int bypass_amp_periods = -1;
     int reported = 0;
 
     task automatic fail(input string message);
@@ -101,14 +103,14 @@ module sequencer_tb;
     endfunction
 
     // Reference model of the timing table
-    // Order: mode rst ls release hold_off phi1 phi2 irst bypass frame
+    // Order: bypass_amp mode rst ls release hold_off phi1 phi2 irst bypass frame
     function automatic logic [OUTPUTS-1:0] expected(input bit low_half);
         int  offset;
         int  k;
         int  crossing;
-        bit  e_mode, e_rst, e_ls, e_release, e_hold_off, e_phi1, e_phi2, e_irst, e_bypass, e_frame;
+        bit  e_mode, e_rst, e_ls, e_release, e_hold_off, e_phi1, e_phi2, e_irst, e_bypass, e_bypass_amp, e_frame;
         if (!running())
-            return {1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+            return {1'b1, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
         offset = edge_index - start_edge;
         k = offset % 16;
         crossing = offset / 16;
@@ -121,17 +123,18 @@ module sequencer_tb;
         e_irst     = (k == 0 && low_half) || k == 1;
         e_frame    = k == 0;
         e_bypass   = offset < 31;
+        e_bypass_amp = offset < 15;
         e_mode     = mode_at_edge[start_edge + 16 * crossing - 2];
-        return {e_mode, e_rst, e_ls, e_release, e_hold_off, e_phi1, e_phi2, e_irst, e_bypass, e_frame};
+        return {e_bypass_amp, e_mode, e_rst, e_ls, e_release, e_hold_off, e_phi1, e_phi2, e_irst, e_bypass, e_frame};
     endfunction
 
     function automatic string output_name(input int index);
         string names[OUTPUTS] = '{"frame", "bypass", "irst", "phi2", "phi1", "hold_off",
-                                  "release", "ls", "rst", "mode"};
+                                  "release", "ls", "rst", "mode", "bypass_amp"};
         return names[index];
     endfunction
 
-    wire [OUTPUTS-1:0] actual = {mode, rst, ls, release_phase, hold_off, phi1, phi2, irst, bypass, frame};
+    wire [OUTPUTS-1:0] actual = {bypass_amp, mode, rst, ls, release_phase, hold_off, phi1, phi2, irst, bypass, frame};
 
     // Sampling
     // Four samples a period, two in each half and a quarter of a half away from
@@ -179,14 +182,14 @@ module sequencer_tb;
     // rst, ls and frame rises that start the next one.
     int  rises[OUTPUTS];
     real first_rise[OUTPUTS];
-    int  expected_rises[OUTPUTS] = '{1, 0, 1, 8, 8, 1, 5, 1, 1, 0};
+    int  expected_rises[OUTPUTS] = '{1, 0, 1, 8, 8, 1, 5, 1, 1, 0, 0};
 
     task automatic close_window();
         if (!running() || (edge_index - start_edge) % 16 != 0) return;
         if (window_open && window_resets == resets) begin
             crossings_checked++;
             for (int i = 0; i < OUTPUTS; i++)
-                if (i != 1 && i != 9 && rises[i] != expected_rises[i])
+                if (i != 1 && i != 9 && i != 10 && rises[i] != expected_rises[i])
                     fail($sformatf("%s rose %0d times in a crossing, expected %0d",
                                    output_name(i), rises[i], expected_rises[i]));
             // irst, release, hold_off, phi1, phi2, then the next rst
@@ -216,8 +219,8 @@ module sequencer_tb;
     real rise_at[OUTPUTS];
     int  rise_resets[OUTPUTS];
     bit  rise_running[OUTPUTS];
-    real nominal_width[OUTPUTS] = '{1.0, 0.0, 1.5, 0.5, 0.5, 9.0, 0.5, 1.5, 2.0, 0.0};
-    bit  phase_gated[OUTPUTS] = '{0, 0, 0, 1, 1, 0, 0, 0, 0, 0};
+    real nominal_width[OUTPUTS] = '{1.0, 0.0, 1.5, 0.5, 0.5, 9.0, 0.5, 1.5, 2.0, 0.0, 0.0};
+    bit  phase_gated[OUTPUTS] = '{0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0};
 
     for (genvar i = 0; i < OUTPUTS; i++) begin : width
         always @(posedge actual[i]) begin
@@ -266,6 +269,13 @@ module sequencer_tb;
                 fail($sformatf("bypass fell %0d periods after period 0", bypass_periods));
         end
 
+    always @(negedge bypass_amp)
+        if (rst_n === 1'b1 && started) begin
+            bypass_amp_periods = edge_index - start_edge;
+            if (bypass_amp_periods != 15 || $realtime - edge_time[edge_index] > MAX_SKEW)
+                fail($sformatf("bypass_amp fell %0d periods after period 0", bypass_amp_periods));
+        end
+
     // Stimulus
     // Changes of rst_n and mode_in keep clear of clock edges and of the samples.
     task automatic wait_edge(input int index);
@@ -279,7 +289,7 @@ module sequencer_tb;
     endtask
 
     task automatic check_reset_levels();
-        logic [OUTPUTS-1:0] want = {1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+        logic [OUTPUTS-1:0] want = {1'b1, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
         if (actual !== want) fail($sformatf("outputs %b right after rst_n fell, expected %b", actual, want));
     endtask
 
@@ -332,6 +342,7 @@ module sequencer_tb;
         $display("crossings_checked = %0d", crossings_checked);
         $display("starts_checked = %0d", starts_checked);
         $display("bypass_periods = %0d", bypass_periods);
+        $display("bypass_amp_periods = %0d", bypass_amp_periods);
         $display("overlaps = %0d", overlaps);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -12,7 +12,7 @@ import re
 import sys
 
 PORTS = ["clk", "rst_n", "mode_in", "mode", "rst", "ls", "release", "hold_off",
-         "phi1", "phi2", "irst", "bypass", "frame"]
+         "phi1", "phi2", "irst", "bypass", "bypass_amp", "frame"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
