@@ -12,7 +12,8 @@
 * Period 0 of crossing 0 starts on the third rising clock edge after rst_n rises.
 .param trstn={tclk}
 .param tzero={3.5*tclk}
-* Period 0 of crossing 2, the first crossing after the sequencer's bypass opens.
+* Period 0 of crossing 2, the first after the references' bypass opens and a
+* whole crossing after the amplifier's.
 * Decks that compare crossings start here: the bypass edge and the start-up drift
 * of crossings 0 and 1 are not what the channel does in operation.
 .param tready={tzero+32*tclk}

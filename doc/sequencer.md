@@ -28,6 +28,7 @@ through an `sg13g2_buf_4`, since it drives switch gates of up to a few hundred f
 | phi1, phi2 | out | integrator phases, non-overlapping |
 | irst | out | integrator reset |
 | bypass | out | reference filter bypass after reset |
+| bypass_amp | out | bypass of the charge amplifier's bias filters after reset |
 | frame | out | crossing marker, high in period 0 |
 | vdd, vss | supply | last two ports of the SPICE subcircuit |
 
@@ -46,6 +47,7 @@ Period k = 0 to 15 starts at a rising clock edge. All outputs are active high.
 | phi2 | the second half of each of periods 8 to 15, less the gaps |
 | mode | changes only at the start of period 0 |
 | bypass | from reset to the start of period 15 of the second crossing |
+| bypass_amp | from reset to the start of period 15 of the first crossing |
 | frame | period 0 |
 
 `ls` falls half a period before `rst`, so the level shift samples while the CSA
@@ -76,6 +78,13 @@ rises (the design review, finding 4). It falls in a hold period rather than
 with the third crossing's reset, because the amplifier's bias filters would
 otherwise keep that reset's kick (the note on the channel baseline).
 
+`bypass_amp` falls a crossing earlier, at the rising edge that starts period
+15 of the first crossing, E3 plus 15 periods. The amplifier's regulation loop
+takes about a crossing to recover from the opening of its bias filters, and
+crossing 2, the first that the channel benches judge, must not see it. The
+references keep the longer bypass, since `v_rst` and `v_ls` settle through
+their 4 us filters from where the bypass leaves them.
+
 ## Synthesis
 
 `make sequencer` (recipe in `rtl/Makefile.inc`) runs `rtl/synth.tcl` in yosys
@@ -89,7 +98,7 @@ platform's dont-use cells are kept out of the mapping. The result is 72 cells,
 
 | bench | command | what it checks |
 |---|---|---|
-| seq_bench | `benches/seq_bench.sh` | Icarus, RTL with the kit's cell models: every output in each half period against a reference model of the timing table, pulse widths, counts and order, phi1 and phi2 never both high, the mode latch over calibration, science, calibration, the bypass length, three starts under the start rule, no X or Z after reset |
+| seq_bench | `benches/seq_bench.sh` | Icarus, RTL with the kit's cell models: every output in each half period against a reference model of the timing table, pulse widths, counts and order, phi1 and phi2 never both high, the mode latch over calibration, science, calibration, the lengths of both bypasses, three starts under the start rule, no X or Z after reset |
 | seq_bench on the netlist | `benches/seq_bench.sh --netlist` | the same on the synthesised netlist (zero-delay cell models) |
 | seq_spice | `python3 benches/seq_spice.py` | ngspice, two crossings of `build/rtl/sequencer.sp` with the clock through 50 Ohm and 0.2 ns edges and 200 fF on each output: every half period, glitches, pulse counts, the start rule and the phi1/phi2 gaps |
 
