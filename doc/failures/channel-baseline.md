@@ -218,3 +218,34 @@ that takes it as the empty reference reads that as memory. The reference
 belongs later, or the loop has to settle within the bypass. The start-up
 bench also takes crossing 2 of a run from its operating point as its settled
 values (note on channel speed).
+
+## The amplifier's bypass edge
+With the 8 pF capacitor, crossing 2 still read a few mV under the later
+crossings. We ran the baseline_cal deck of `signoff sim` at tt with its charge
+set to zero for seven crossings (hand runs, three drawn blocks extracted) and
+varied only what drives the bypass switches. The table gives the differential
+calibration output at the end of each crossing, in mV.
+
+| bypass | crossing 2 | crossings 3 to 6 |
+|---|---|---|
+| as built, both open at period 15 of crossing 1 | 6.15 | 9.52 to 9.89 |
+| both open at period 15 of crossing 0 | 9.56 | 9.62 to 9.87 |
+| never closed | 9.62 | 9.59 to 9.88 |
+| never opened | 10.10 | 9.99 to 10.32 |
+| references never closed, amplifier's as built | 6.03 | 9.53 to 9.99 |
+
+The run with the amplifier's filters never bypassed and the references' as
+built stopped at 0.92 us with a timestep too small, so it has no figure. The
+step of 3.4 mV follows the opening of the amplifier's own bias filters and is
+gone a crossing later, so crossing 2 needs that edge a whole crossing before
+it.
+
+Opening both a crossing earlier costs the references their settling. The bias
+start-up bench (hand runs, schematic) then leaves `v_rst` 1.33 mV off its
+settled level 3 us after the supply's 90 % point at tt and 6.72 mV off at
+ss_hot, where the longer bypass leaves 0.13 and 0.83 mV. The baseline's
+start-up tolerance is 2.5 mV, and `v_rst` then moves only with its 4 us filter.
+
+So the sequencer now has two bypass outputs. `bypass` keeps the references'
+filters shorted until period 15 of crossing 1, as before, and `bypass_amp`
+opens the amplifier's bias filters at period 15 of crossing 0.
