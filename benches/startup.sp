@@ -8,33 +8,26 @@ vmode mode_s 0 0
 .param trstn=0.9u
 
 .control
-save v(out_sci) v(out_cal_p) v(out_cal_n)
+save v(out_sci) v(out_cal_p) v(out_cal_n) v(xfe.v_rst)
 let t90 = 0.9e-6
 let unset = 1e9
 set failed = 0
 
-* settled values: from the operating point with the supply steady, in crossing 2,
-* the first after the bypass has opened (second review, case 1)
+* The settled values come from the ramped run's own last crossings. A run from
+* the operating point is not settled at its crossing 2: the output common mode
+* there read 8.8 mV over the level that run reaches from crossing 7 on, which
+* the ramped run reaches too (ff_hot models at 1.2 V), while v_cm and the OTA's
+* CMFB gates recover from the operating point (doc/failures/startup-reference.md).
+* v_rst and v_ls settle far slower than the run, behind their 40 us filters. Of
+* the two only v_rst reaches these outputs, and the baseline follows it one to
+* one, so the operating point with the supply steady gives v_rst's final level
+* and the baseline's settled value is corrected by what v_rst still lacks at
+* the end of the run.
 alterparam ramp = 0
-alterparam trstn = 19.27e-9
 reset
-tran 1n 1.0u
-* A run that stops early leaves its measures unset, and the bench prints no figure.
-let settled_base_v = unset
-let settled_cm_v = unset
-let cm = (v(out_cal_p)+v(out_cal_n))/2
-let tb = tzero+(32+7.5)*tclk
-let tc = tzero+(32+16.25)*tclk
-meas tran settled_base_v find v(out_sci) at=$&tb
-meas tran settled_cm_v find cm at=$&tc
-if settled_base_v = unset
-  set failed = 1
-end
-if settled_cm_v = unset
-  set failed = 1
-end
-set settled_base = $&settled_base_v
-set settled_cm = $&settled_cm_v
+op
+let vrst_op = v(xfe.v_rst)
+set vrst_dc = $&vrst_op
 
 * start-up from zero
 alterparam ramp = 1
@@ -42,6 +35,7 @@ alterparam trstn = 0.9e-6
 reset
 tran 1n 4.5u
 let cm = (v(out_cal_p)+v(out_cal_n))/2
+let vrst_dc = $vrst_dc
 
 * baseline in hold-off and common mode at the end of each crossing after the ramp
 * Period 0 starts on the third clock edge at least 1 ns after rst_n.
@@ -49,9 +43,13 @@ let first = ceil((t90+1e-9)/tclk-0.5)
 let ramp_zero = (first+2.5)*tclk
 let base_tol = 0.01*0.25
 let cm_tol = 0.01*0.44
-let last_bad = t90
+let n = 11
+let bs = vector(n)
+let cs = vector(n)
+let tbs = vector(n)
+let tcs = vector(n)
 let k = 0
-while k < 11
+while k < n
   let tb = ramp_zero+(16*k+7.5)*tclk
   let tc = ramp_zero+(16*k+16.25)*tclk
   let b = unset
@@ -64,20 +62,58 @@ while k < 11
   if c = unset
     set failed = 1
   end
-  if abs(b-$settled_base) > base_tol
-    let last_bad = tb
-  end
-  if abs(c-$settled_cm) > cm_tol
-    let last_bad = tc
-  end
-  echo crossing $&k base $&b cm $&c
+  let bs[k] = b
+  let cs[k] = c
+  let tbs[k] = tb
+  let tcs[k] = tc
   let k = k+1
+end
+let tend = tcs[n-1]
+let vrst_end = unset
+meas tran vrst_end find v(xfe.v_rst) at=$&tend
+if vrst_end = unset
+  set failed = 1
+end
+
+* settled values: the mean of the last two crossings, the baseline corrected by
+* v_rst's distance from its final level
+let settled_base = (bs[n-1]+bs[n-2])/2+(vrst_dc-vrst_end)
+let settled_cm = (cs[n-1]+cs[n-2])/2
+echo settled base $&settled_base cm $&settled_cm vrst_dc $&vrst_dc vrst_end $&vrst_end
+
+* The channel has levelled out only if its last three crossings agree within a
+* tenth of the tolerance; otherwise the settled values are unknown and the
+* bench reads the end of the run.
+let base_spread = vecmax(bs[n-3,n-1])-vecmin(bs[n-3,n-1])
+let cm_spread = vecmax(cs[n-3,n-1])-vecmin(cs[n-3,n-1])
+echo spread of the last three crossings base $&base_spread cm $&cm_spread
+let last_bad = t90
+let k = 0
+while k < n
+  if abs(bs[k]-settled_base) > base_tol
+    let last_bad = tbs[k]
+  end
+  if abs(cs[k]-settled_cm) > cm_tol
+    let last_bad = tcs[k]
+  end
+  let bk = bs[k]
+  let ck = cs[k]
+  echo crossing $&k base $&bk cm $&ck
+  let k = k+1
+end
+if base_spread > 0.1*base_tol
+  echo "error: the baseline has not levelled out by the end of the run"
+  let last_bad = tend
+end
+if cm_spread > 0.1*cm_tol
+  echo "error: the output common mode has not levelled out by the end of the run"
+  let last_bad = tend
 end
 if $failed = 0
   let ready_us = (last_bad-t90)*1e6
   print ready_us
 else
-  echo "error: a run stopped early or a measure failed, so no figure is printed"
+  echo "error: the run stopped early or a measure failed, so no figure is printed"
 end
 .endc
 .end

@@ -337,3 +337,6 @@ within 2 mV. Either the integrator's common-mode loop keeps a state that its
 start decides, or crossing 2 of the run from the operating point has not
 settled. We have not found which.
 
+The note on the start-up reference answers this: crossing 2 of the run from
+the operating point had not settled, and the bench now takes its settled values
+from the ramped run's own last crossings.
