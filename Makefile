@@ -56,18 +56,26 @@ enc: sequencer
 
 # runs outside CI, each writing a committed table under doc/runs/
 RANGE_CASES = --case ss_cold_high_supply --case ff_hot_low_supply --case ff_mos_wcs_passives --case ss_mos_bcs_passives
-RANGE_DECKS = --deck pm_csa_cal --deck pm_csa_sci --deck pm_ota --deck release --deck int_block
+RANGE_DECKS = --deck pm_csa_cal --deck pm_csa_sci --deck pm_ota --deck release --deck int_block \
+	--deck buffer_gain --deck bias_startup
 ranges: sequencer
 	mkdir -p doc/runs
-	$(PYTHON) benches/outside.py $(RANGE_CASES) $(RANGE_DECKS) --jobs 4 --table doc/runs/ranges.md
+	@# both tables are written whatever the first finds; a miss in either fails the target
+	status=0; \
+	$(PYTHON) benches/outside.py $(RANGE_CASES) $(RANGE_DECKS) --jobs 3 --table doc/runs/ranges.md || status=1; \
 	$(PYTHON) benches/outside.py --case ss_cold_high_supply --case ff_hot_low_supply --deck seq_spice \
-		--figure failures --figure gap_phi1_phi2_ns --figure gap_phi2_phi1_ns --jobs 2 --table doc/runs/ranges_sequencer.md
+		--figure failures --figure gap_phi1_phi2_ns --figure gap_phi2_phi1_ns --jobs 2 \
+		--table doc/runs/ranges_sequencer.md || status=1; \
+	exit $$status
 
-# mode change and over-range at tt and ss_cold, about 15 minutes on four cores
+# mode change and over-range at tt and ss_cold, channel decks from the operating point
+MODE_NOTES = --note "Crossings count from tready (crossing 2, the first after the bypass opens). The empty calibration reference is crossing 4 in both decks (crossing 2 has not settled from the bypass); the science reference is crossing 8, the last science crossing. cal_c2_pct and cal_c3_pct are crossings 2 and 3 against crossing 4." \
+	--note "mode_change: calibration in crossings 2 to 4, science in 5 to 8 with 18 pC in crossing 6, calibration in 9 and 10; cal_change_pct is crossing 9, cal_second_pct crossing 10, sci_change_pct crossing 5, sci_after_full_pct crossing 7. over_range: 0.8 pC in crossing 5; *_first_pct is crossing 6, *_second_pct crossing 7; csa_* is out_sci in period 7.5 against 0.25 V." \
+	--note "Limit: each baseline within 1 % of full scale (0.44 V calibration, the measured 18 pC step science) in the first crossing after the change."
 mode-change: sequencer
 	mkdir -p doc/runs
 	$(PYTHON) benches/outside.py --case tt --case ss_cold --deck mode_change --deck over_range \
-		--jobs 4 --table doc/runs/mode_change.md
+		--jobs 3 --table doc/runs/mode_change.md $(MODE_NOTES)
 
 clean:
 	rm -rf build
