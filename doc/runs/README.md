@@ -12,7 +12,7 @@ processes at once. All figures are schematic.
 |---|---|---|---|
 | ranges.md | shortest bench of each block at ss_cold_high_supply, ff_hot_low_supply, ff_mos_wcs_passives, ss_mos_bcs_passives | pm_ota 54.0 deg (ss_cold_high_supply) and 49.1 deg (ff_mos_wcs_passives) against 55; int_block without an operating point in one of its two runs at both 0 C cases, and 69.9 mV of output common mode at ff_mos_wcs_passives against 50 | ota-margin-ranges.md, int-block-cold.md |
 | ranges_sequencer.md | seq_spice at ss_cold_high_supply and ff_hot_low_supply | failures = 4 at both, the same four as at tt: the bench's table still expects the bypass closed in period 15 of crossing 1 | seq-spice-bypass.md |
-| mode_change.md | mode change and over-range at tt and ss_cold | calibration baseline 19.0 % and -18.1 % of full scale in the two calibration crossings after science (tt); no operating point at ss_cold in the schematic channel | mode-change.md |
+| mode_change.md | mode change and over-range at tt and ss_cold | calibration baseline 19.0 % and -18.1 % of full scale in the two calibration crossings after science (tt), back within 1 % only in the fourth; no operating point at ss_cold in the schematic channel; by hand at ss_cold (extracted) 12.8 % and -54.0 % after the change, science -1.08 % after the charge, over-range 3.08 % at the output and 1.07 % at the amplifier in the first crossing | mode-change.md |
 
 Rows that hold: pm_csa_cal 65.1 to 70.2 deg and pm_csa_sci 66.9 to 75.1 deg in
 all four range cases; pm_ota 64.8 and 59.8 deg at 85 C; the release's switch
