@@ -143,7 +143,7 @@ def check(time, waves, vdd):
             "phi1": int(not low_half and k >= 8),
             "phi2": int(low_half and k >= 8),
             "irst": int((k == 0 and low_half) or k == 1),
-            "bypass": int(crossing < 2),
+            "bypass": int(16 * crossing + k < 31),
             "bypass_amp": int(16 * crossing + k < 15),
             "frame": int(k == 0),
         }
