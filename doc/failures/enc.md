@@ -64,3 +64,15 @@ on v_refi and the OTA's sampled term. In the slow reset, the first release
 level must come down at ss_hot: the block bench shows a pedestal of 0.18 there
 (see the note on the release steps) and the channel 0.47. The row
 stays on the pending list with these figures.
+
+## With the amplifier's own bypass
+With the amplifier's bias filters opened a crossing before the references'
+(note on the channel baseline), the ENC bench at tt reads a weighting function
+that rises from 0.18 of its peak at 2.0 periods to its peak at 6.5 periods and
+falls to -0.054 of it at 15.6 periods. The impulses in RST read -0.034 and
+-0.049 of the peak. So about 5 % of the peak is still offset between crossing
+2 and the later crossings, and the bench refuses the function for ending at
+5.4 % of its peak against its 5 % (`signoff sim signoff/ottava.toml enc
+--corner tt --samples 0`, three drawn blocks extracted). Where the refusal
+came from 2.6 to 4.3 mV before, it is now about 0.2 mV. The other corners have
+not been run with it outside the sign-off run.
