@@ -36,8 +36,8 @@ First review
    * - 4
      - Filtered v_rst needs 20 us to settle
      - serious
-     - Bypass switches across both reference filters and the amplifier's bias filters, from rst_n to the hold period before the third crossing
-     - startup bench in the clean-clone sign-off run (1.12 us at ff_cold, 1.29 us at tt; 3.45 us, the end of the run, at ss_cold, ss_hot and ff_hot, pending)
+     - Bypass switches across both reference filters, from rst_n to the hold period before the third crossing, and across the amplifier's bias filters, to the hold period before the second
+     - startup bench, settled values from the ramped run's last crossings (1.12 us at tt, 3.28 us at ss_hot, not levelled out at ss_cold, signoff sim; pending)
    * - 5
      - 18 pC drops inp below 0 V in science mode
      - serious
@@ -77,7 +77,7 @@ First review
      - Mode pin acting at once strands charge
      - minor
      - Sequencer latches mode in period 0; science capacitor parked in calibration
-     - seq_bench (mode run); the mode-change channel run (make mode-change) is built and not yet run on the revised blocks
+     - seq_bench (mode run); the mode-change channel run (make mode-change): the calibration baseline is back within 1 % only in the fourth crossing after science at tt (pending, see the note on the mode change)
    * - 13
      - Mode switch sized for 72 pF
      - minor
@@ -130,7 +130,7 @@ Second review
      - Science capacitor cannot be parked at v_rst
      - serious
      - Output plate stays on the output; in calibration a small NMOS ties the input plate to the output
-     - pm_csa_cal (the parked plate loads the loop); mode-change run pending
+     - pm_csa_cal (the parked plate loads the loop); mode-change run, science within 0.7 % at tt and -1.08 % at ss_cold after 18 pC (note on the mode change)
    * - 4
      - Release ends near 10 kOhm, so the rise lasts one period
      - serious
