@@ -3,11 +3,10 @@ Mode change: calibration, science with a full-scale charge, calibration
 .include channel_common.sp
 .param sar_clock=1
 
-* Crossings count from tready (period 0 of crossing 2, the first after the
-* sequencer's bypass opens). Crossing 2 has not settled from the bypass edge
-* (its calibration output reads a few mV under later crossings), so the empty
-* calibration reference is crossing 4, the last before the change; crossings 2
-* and 3 are printed to show that settling.
+* Crossings count from tready (period 0 of crossing 2). The empty calibration
+* reference is crossing 4, the last before the change, since crossing 2 read
+* 3 mV under it at ss_cold before the amplifier's bias filters got their own
+* bypass; crossings 2 and 3 are printed to show that settling.
 * mode_in rises in period 8 of crossing 4 and falls in period 8 of crossing 8;
 * the sequencer applies each change at the next period 0: science in crossings
 * 5 to 8, calibration again from crossing 9

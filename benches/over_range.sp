@@ -3,10 +3,9 @@ Over-range: twice the calibration full scale, then two empty crossings
 .include channel_common.sp
 vmode mode_s 0 0
 
-* Crossings count from tready (period 0 of crossing 2, the first after the
-* sequencer's bypass opens). Crossing 2 has not settled from the bypass edge,
-* so the empty reference is crossing 4; crossings 2 and 3 are printed to show
-* that settling.
+* Crossings count from tready (period 0 of crossing 2). The empty reference is
+* crossing 4, as in the mode-change deck; crossings 2 and 3 are printed to show
+* the settling after the bypass.
 * 0.8 pC early in period 7 of crossing 5; crossings 6 and 7 are empty
 iq inp 0 pulse(0 160u {tready+55.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 
