@@ -26,45 +26,40 @@ limits are the specification's.
 ## Results
 
 The sign-off figures below come from `signoff run` on each configuration, the
-whole run that `.ci/run` makes, in one run on a clean clone with an empty HOME.
-That run ended SIGNOFF FAIL, because the pending list it carried did not yet
-name the rows that stopped or the science load fault, which the 8 pF
-regulation capacitor no longer lets pm_csa_cal catch. The list now names them,
-and no circuit, bench or configuration has changed since that run. The channel simulates cal_cap, slow_reset and csa_amp extracted
-(capacitance only) and every other block as its schematic; each drawn block's
-own configuration simulates that block alone extracted. Other figures name
-their run. Everything not met or not built is on `signoff/pending`, which CI
-prints.
+whole run that `.ci/run` makes, in one run of commit b5ba002 on a clean clone
+with an empty HOME. That run does not end in SIGNOFF OPEN for the channel:
+function and some other rows stopped at ss_hot with a timestep too small, which
+its pending list did not name. The list was corrected from that run's report
+afterwards and has not been through a sign-off run since. The channel
+simulates cal_cap, slow_reset and csa_amp extracted (capacitance only) and
+every other block as its schematic; each drawn block's own configuration
+simulates that block alone extracted. Other figures name their run.
+Everything not met or not built is on `signoff/pending`, which CI prints.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| function_tt | 0.40 to 0.55 V | 0.465 V | sign-off, tt |
-| function | 0.36 to 0.58 V | 0.423 V (ss_cold) to 0.520 V (ff_hot) | sign-off, five corners |
-| function_mismatch | 0.36 to 0.58 V | 0.461 to 0.469 V in ten tt samples | sign-off |
-| power | at most 3.0 mW | 2.93 mW (amplifier 1.58 mA, integrator 0.44, buffer 0.24, bias 0.13, sequencer 0.04) | sign-off, tt |
-| pm_csa_cal | at least 55 deg | 62.3 (ff_cold) to 65.8 deg | sign-off, five corners |
-| pm_csa_sci | at least 55 deg | 65.2 to 73.9 deg | sign-off, five corners |
-| pm_ota | at least 55 deg | 57.8 (ss_cold) to 65.1 deg; 58.3 to 61.6 deg in ten tt samples | sign-off |
-| baseline_cal | at most 1 % | 0.56 % at ff_cold, 1.93 to 2.76 % at ff_hot and ss; 0.97 to 1.85 % in ten tt samples; the tt run stops (unmet) | sign-off |
-| baseline_sci | at most 1 % | 0.38 to 0.79 % at tt and ss, 1.33 % at ff_cold, 1.55 % at ff_hot (unmet) | sign-off |
-| inl_cal | at most 0.5 % | 0.12 to 0.41 % at ff and ss_hot, 0.64 % at ss_cold; the tt run stops (unmet) | sign-off |
-| inl_sci | at most 1 % | 0.50 to 0.54 % at ss and ff_cold; the tt and ff_hot runs stop (unmet) | sign-off |
-| startup | at most 3.0 us | 1.12 us at ff_cold, 1.29 us at tt, 3.45 us (the end of the run) at ss and ff_hot (unmet) | sign-off |
-| enc_cal | at most 2000 e- | no figure: the bench refuses the weighting function at tt and ss, whose reference crossing reads 2.6 to 4.3 mV low; one run stops, one misreads PHI1 (unmet) | sign-off; estimates in the note on ENC |
-| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | sign-off |
-| cal_cap, slow_reset | DRC, LVS, pm_csa_cal | clean, matched, 65.2 and 65.4 deg at least | sign-off of each block, extracted |
-| csa_amp | DRC, LVS, pm_csa_cal | clean, matched, 62.5 deg at least | sign-off of the block, extracted |
+| function_tt | 0.40 to 0.55 V | 0.464 V | sign-off, tt |
+| function | 0.36 to 0.58 V | 0.421 V (ss_cold) to 0.518 V (ff_cold); the ss_hot run stops (unmet) | sign-off, five corners |
+| function_mismatch | 0.36 to 0.58 V | 0.461 to 0.465 V in ten tt samples | sign-off |
+| baseline_cal | at most 1 % | 0.26 % at tt, 1.98 % at ss_cold; the ss_hot run stops (unmet) | sign-off |
+| startup | at most 3.0 us | 0.82 us at ff_cold, 1.12 us at tt and ff_hot, 3.28 us at ss_hot, not levelled out at ss_cold (unmet) | sign-off |
+| enc_cal | at most 2000 e- | no figure: the bench refuses the weighting function at tt (it ends at 5.4 % of its peak) and ff_cold (7.3 %), and the three other runs stop (unmet) | sign-off; estimates in the note on ENC |
 
-The revised blocks were designed on their own benches (the notes under
-doc/failures/ give those runs and what they left open). In the channel, the
-calibration baseline after a full-scale crossing keeps a memory of that
-crossing in the amplifier's regulated output cascode, which an 8 pF regulation
-capacitor brought under 1 % at tt and ss_hot in hand runs but not at ss_cold,
-and the slower regulation loop leaves the decks' reference crossing a few mV
-low. That drags baseline_cal, the ENC bench and the INL at ss_cold. The note on
-the channel baseline holds what we know. Some channel runs stop with a timestep
-too small on the supply node at clock edges where many gates switch; the note
-on channel speed records the solver, method and tolerance runs.
+The other rows of that run are in its report and the pending list. In the
+clean-clone run of 765a384 before it, power read 2.93 mW, pm_csa_cal 62.3 to
+65.8 deg, pm_csa_sci 65.2 to 73.9 deg and pm_ota 57.8 to 65.1 deg, and
+seq_bench and seq_reset were met.
+
+The sequencer now gives the amplifier's bias filters their own bypass, opened
+a crossing before the references'. The opening of those filters had left the
+decks' reference crossing 3.4 mV low, and with it a crossing earlier
+baseline_cal reads 0.26 % at tt where the run before read 0.97 to 1.85 % in
+its samples. At the slow corners the amplifier's regulated output cascode
+still keeps a memory of a full-scale crossing (note on the channel baseline).
+Channel runs stop with a timestep too small on the supply node at clock edges
+where many gates switch; the note on channel speed records the solver, method
+and tolerance runs. The start-up bench now takes its settled values from the
+ramped run itself (note on the start-up reference).
 
 The weighting function of the first build at tt (`make weighting`, 42
 impulses of 4 fC, schematic) is below; it has not been rerun on the revised
@@ -118,8 +113,8 @@ ss_cold. Both write their tables to doc/runs/.
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone took 103 minutes on 8 cores with an empty
-HOME, against our aim of 30 and within CI's 120. Its longest runs were the ENC
+The whole `.ci/run` on a clean clone of 765a384 took 103 minutes on 8 cores
+with an empty HOME, against our aim of 30 and within CI's 120. Its longest runs were the ENC
 bench (31 minutes at tt, 18 crossings) and the start-up bench (28 minutes at
 tt). One crossing of the channel took about 2 minutes of one core under that
 load (the function deck's four crossings in 499 s at tt). The decks that
