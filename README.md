@@ -43,6 +43,10 @@ Everything not met or not built is on `signoff/pending`, which CI prints.
 | function_mismatch | 0.36 to 0.58 V | 0.461 to 0.465 V in ten tt samples | sign-off |
 | baseline_cal | at most 1 % | 0.26 % at tt, 1.98 % at ss_cold; the ss_hot run stops (unmet) | sign-off |
 | startup | at most 3.0 us | 0.82 us at ff_cold, 1.12 us at tt and ff_hot, 3.28 us at ss_hot, not levelled out at ss_cold (unmet) | sign-off |
+| baseline_cal_mismatch | at most 1 % | 0.07 to 0.61 % in ten tt samples | sign-off |
+| baseline_sci | at most 1 % | 0.05 % at ss_hot, 0.13 % at tt, 0.83 % at ff_cold, 1.15 % at ff_hot; the ss_cold run stops (unmet) | sign-off |
+| inl_cal | at most 0.5 % | 0.16 to 0.28 % at tt and ff, 0.68 % at ss_cold; the ss_hot run stops (unmet) | sign-off |
+| inl_sci | at most 1 % | 0.42 to 0.61 % at four corners; the ss_cold run stops (unmet) | sign-off |
 | enc_cal | at most 2000 e- | no figure: the bench refuses the weighting function at tt (it ends at 5.4 % of its peak) and ff_cold (7.3 %), and the three other runs stop (unmet) | sign-off; estimates in the note on ENC |
 
 The other rows of that run are in its report and the pending list. In the
