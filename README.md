@@ -29,8 +29,8 @@ The sign-off figures below come from `signoff run` on each configuration, the
 whole run that `.ci/run` makes, in one run of commit b5ba002 on a clean clone
 with an empty HOME. That run ended SIGNOFF FAIL for the channel only because
 function's ss_hot run stopped with a timestep too small, which its pending list
-did not name. Both planted faults were caught, and cal_cap and slow_reset
-ended SIGNOFF PASS. The list was corrected from that run's report afterwards
+did not name. Both planted faults were caught, and cal_cap, slow_reset and
+csa_amp ended SIGNOFF PASS. The run took 100 minutes. The list was corrected from that run's report afterwards
 and has not been through a sign-off run since. The channel
 simulates cal_cap, slow_reset and csa_amp extracted (capacitance only) and
 every other block as its schematic; each drawn block's own configuration
