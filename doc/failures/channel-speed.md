@@ -340,3 +340,14 @@ settled. We have not found which.
 The note on the start-up reference answers this: crossing 2 of the run from
 the operating point had not settled, and the bench now takes its settled values
 from the ramped run's own last crossings.
+
+## Stops with the amplifier's own bypass
+In the clean-clone sign-off run of b5ba002, whose sequencer opens the
+amplifier's bias filters a crossing before the references', every ss_hot
+channel deck that starts like the function deck stopped at 0.863 us, in
+period 9 of crossing 2, with a timestep too small on vdd (function,
+baseline_cal, inl_cal and the ENC weighting run). The ENC weighting run at
+ff_hot stopped at 0.572 us, and the ENC, inl_sci and baseline_sci decks at
+ss_cold at their operating point or first time point. The run of 765a384
+before it had stopped other decks, at tt and at the fast corners. We have not
+looked at the new instants, and they stay on the pending list.
