@@ -15,11 +15,19 @@ set dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 set dont_use_args {}
 foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
 
+# The hierarchy stays, so the core that the channel decks co-simulate is the
+# same netlist as the core inside the whole sequencer.
 read_liberty -lib $liberty
-read_slang rtl/sequencer.sv --top sequencer
+read_slang rtl/sequencer.sv --top sequencer --keep-hierarchy
 hierarchy -check -top sequencer
 
-synth -top sequencer -flatten
+# slang names each kept module after its instance; the netlists use the RTL's names
+foreach module {sequencer_core phase_driver} instance {core driver} {
+    yosys rename "$module\$sequencer.$instance" $module
+    chtype -map "$module\$sequencer.$instance" $module sequencer
+}
+
+synth -top sequencer
 dfflibmap -liberty $liberty {*}$dont_use_args
 opt
 abc -liberty $liberty {*}$dont_use_args
