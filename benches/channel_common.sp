@@ -6,6 +6,23 @@
 .include sg13g2_stdcell.spice
 .include ../design/frontend.sp
 .include ../build/rtl/sequencer.sp
+.include ../build/rtl/sequencer_cosim.sp
+
+* The channel co-simulates the sequencer's core in Icarus (the architecture, on
+* the sequencer in the channel decks). A deck that needs the core's supply
+* current, or that runs more than one analysis in one ngspice process, sets
+* sequencer_transistors=1 for the whole sequencer at transistor level.
+.param sequencer_transistors=0
+
+* ngspice takes trtol to 1 for the whole circuit once it holds an XSPICE
+* device, which the co-simulated core is; the channel keeps its own trtol.
+.control
+if $?trtol
+  set xtrtol = $trtol
+else
+  set xtrtol = 7
+end
+.endc
 
 .param vdd=1.2
 .param tclk=19.27n

@@ -3,6 +3,9 @@ Channel power: mean supply over two whole calibration crossings
 .include channel_common.sp
 vmode mode_s 0 0
 
+* The whole sequencer as transistors: a co-simulated core draws no supply current.
+.param sequencer_transistors=1
+
 .tran 1n {tready+32*tclk}
 
 .control

@@ -3,6 +3,11 @@ Channel start-up: from the supply at 90 % until baseline and output common mode 
 .include channel_common.sp
 vmode mode_s 0 0
 
+* The whole sequencer as transistors. The bench runs an operating point and the
+* ramped run in one ngspice process, and Icarus runs the co-simulated core only
+* once a process; nor would the bridges' levels follow the ramped supply.
+.param sequencer_transistors=1
+
 * The supply ramps from 0 in 1 us; the power-on reset lets rst_n rise at 90 %.
 .param ramp=1
 .param trstn=0.9u

@@ -13,7 +13,12 @@ xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ot
 xcsa inp out_sci v_rst rst release hold_off mode bypass_amp ib_csa ib_rep vdd_csa vss csa
 xbuf out_sci buf ls v_ls ib_buf vdd_buf vss buffer
 xint buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst ib_ota out_cal_p out_cal_n vdd_int vss integrator
+* sequencer_cosim runs its core in Icarus and its phase driver as transistors
+.if (sequencer_transistors == 1)
 xseq clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass bypass_amp frame vdd_seq vss sequencer
+.else
+xseq clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass bypass_amp frame vdd_seq vss sequencer_cosim
+.endif
 
 * estimated wire loads between the blocks, 0.1 fF/um
 * The input node carries a further 0.5 pF for the pad and the bond.
