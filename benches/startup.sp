@@ -3,17 +3,29 @@ Channel start-up: from the supply at 90 % until baseline and output common mode 
 .include channel_common.sp
 vmode mode_s 0 0
 
-* The whole sequencer as transistors. The bench runs an operating point and the
-* ramped run in one ngspice process, and Icarus runs the co-simulated core only
-* once a process; nor would the bridges' levels follow the ramped supply.
-.param sequencer_transistors=1
+* The sequencer's core is co-simulated, so its bridges hold the supply's final
+* levels through the ramp, as the bench's clock does. Until rst_n rises at 90 %
+* they reach only D pins of phase_driver flops that rst_n holds in reset.
+
+* v_rst's final level, from a copy of the bias block on a steady supply
+* Its v_rst drives only the amplifier's gate, so no current sets it apart from
+* the channel's, and it read 0.05 mV over the channel's operating point at tt,
+* the bond wire's drop on the channel's supply (hand run). Icarus runs the core
+* once a process, so the bench cannot run an operating point of the channel
+* before its ramped run.
+vreference vdd_reference 0 {vdd}
+ireference vdd_reference ibias_reference 10u
+rreference vdd_reference ibias_reference 10meg
+xreference ibias_reference vdd_reference v_rst_reference v_ls_reference v_refi_reference
++ v_boot_reference v_pre_reference v_icm_reference v_cm_reference
++ vdd_reference vdd_reference vdd_reference vdd_reference vdd_reference 0 bias
 
 * The supply ramps from 0 in 1 us; the power-on reset lets rst_n rise at 90 %.
 .param ramp=1
 .param trstn=0.9u
 
 .control
-save v(out_sci) v(out_cal_p) v(out_cal_n) v(xfe.v_rst)
+save v(out_sci) v(out_cal_p) v(out_cal_n) v(xfe.v_rst) v(v_rst_reference)
 let t90 = 0.9e-6
 let unset = 1e9
 set failed = 0
@@ -25,22 +37,14 @@ set failed = 0
 * CMFB gates recover from the operating point (doc/failures/startup-reference.md).
 * v_rst and v_ls settle far slower than the run, behind their 40 us filters. Of
 * the two only v_rst reaches these outputs, and the baseline follows it one to
-* one, so the operating point with the supply steady gives v_rst's final level
-* and the baseline's settled value is corrected by what v_rst still lacks at
-* the end of the run.
-alterparam ramp = 0
-reset
-op
-let vrst_op = v(xfe.v_rst)
-set vrst_dc = $&vrst_op
+* one, so the reference bias block's v_rst gives its final level and the
+* baseline's settled value is corrected by what v_rst still lacks at the end of
+* the run.
 
 * start-up from zero
-alterparam ramp = 1
-alterparam trstn = 0.9e-6
-reset
 tran 1n 4.5u
 let cm = (v(out_cal_p)+v(out_cal_n))/2
-let vrst_dc = $vrst_dc
+let vrst_dc = v(v_rst_reference)[0]
 
 * baseline in hold-off and common mode at the end of each crossing after the ramp
 * Period 0 starts on the third clock edge at least 1 ns after rst_n.
