@@ -82,6 +82,39 @@ def measure(delay, output, charge, baseline=None, period=PERIOD):
     )
 
 
+def drift_baseline(empty_position, empty_reading, position):
+    """Baseline under each impulse crossing, interpolated between the empty crossings around it.
+
+    Positions place the crossings in the run, as crossing numbers or start times,
+    and the readings are the empty crossings' outputs. The empty crossings must
+    bracket every impulse crossing, because a drift is not extrapolated.
+    """
+    empty_position = np.asarray(empty_position, dtype=float)
+    empty_reading = np.asarray(empty_reading, dtype=float)
+    position = np.asarray(position, dtype=float)
+    if empty_position.ndim != 1 or empty_position.shape != empty_reading.shape:
+        raise WeightingError(f"empty positions ({empty_position.shape}) and readings "
+                             f"({empty_reading.shape}) differ in length")
+    if position.ndim != 1:
+        raise WeightingError("the impulse positions are not a list")
+    if len(empty_position) < 2:
+        raise WeightingError(f"{len(empty_position)} empty crossings cannot follow a drift; "
+                             "two at least, before and after the impulses")
+    for name, values in (("empty position", empty_position), ("empty reading", empty_reading),
+                         ("impulse position", position)):
+        if not np.all(np.isfinite(values)):
+            raise WeightingError(f"an {name} is not finite")
+    if np.any(np.diff(empty_position) <= 0):
+        raise WeightingError("the empty crossings' positions must rise strictly")
+    if np.any(np.isin(position, empty_position)):
+        raise WeightingError("an impulse crossing is also an empty one")
+    outside = (position < empty_position[0]) | (position > empty_position[-1])
+    if np.any(outside):
+        raise WeightingError(f"impulse crossings at {position[outside].tolist()} lie outside the "
+                             f"empty crossings ({empty_position[0]:g} to {empty_position[-1]:g})")
+    return np.interp(position, empty_position, empty_reading)
+
+
 def is_quasi_triangular(weighting, rise_min=2.0, fall_min=6.0):
     """True if the 10-90 % rise and fall, in periods, are at least rise_min and fall_min."""
     return weighting.rise_periods >= rise_min and weighting.fall_periods >= fall_min

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from ottava.weighting import PERIOD, WeightingError, is_quasi_triangular, measure
+from ottava.weighting import (PERIOD, WeightingError, drift_baseline, is_quasi_triangular,
+                              measure)
 
 GAIN = 1.1e12
 CHARGE = 4e-15
@@ -90,3 +91,65 @@ def test_bad_inputs():
         measure(delay[delay < 13 * PERIOD], weight[delay < 13 * PERIOD], CHARGE)
     with pytest.raises(WeightingError, match="zero for every delay"):
         measure(delay, 0 * weight, CHARGE)
+
+
+def drifted_run(start=0.35, first_half=2e-4, second_half=-1e-4):
+    # One impulse a crossing, with empty crossings at the start, middle and end; the
+    # baseline bends at the middle one, so a straight line from start to end is wrong.
+    delay, weight, _ = triangle(5, 8)
+    middle = len(delay) // 2
+    crossing = np.concatenate([np.arange(1, middle + 1), np.arange(middle + 2, len(delay) + 2)])
+    empty = np.array([0, middle + 1, len(delay) + 2])
+    bends = [start, start + first_half, start + first_half + second_half]
+    baseline = np.interp(crossing, empty, bends)
+    return delay, weight, crossing, empty, np.array(bends), baseline
+
+
+def test_analytic_drift_between_empty_crossings():
+    delay, weight, crossing, empty, readings, baseline = drifted_run()
+    assert np.allclose(drift_baseline(empty, readings, crossing), baseline, rtol=0, atol=1e-15)
+    output = GAIN * CHARGE * weight + baseline
+    result = measure(delay, output, CHARGE, drift_baseline(empty, readings, crossing))
+    assert np.allclose(result.weight, weight, rtol=0, atol=1e-9)
+    assert result.peak_value == pytest.approx(GAIN, rel=1e-9)
+    assert result.rise_periods == pytest.approx(4.0, rel=1e-9)
+    assert result.fall_periods == pytest.approx(6.4, rel=1e-9)
+
+    # The drift is 4.5 % of the peak at the middle, so the first reading alone leaves the
+    # function's end that far off, and twice the drift or the opposite sign as far again.
+    plain = measure(delay, output, CHARGE, readings[0])
+    doubled = measure(delay, output, CHARGE, 2 * baseline - readings[0])
+    inverted = measure(delay, output, CHARGE, 2 * readings[0] - baseline)
+    for wrong in (plain, doubled, inverted):
+        assert np.max(np.abs(wrong.weight - weight)) > 0.02
+
+
+def test_drift_in_any_order():
+    _, _, crossing, empty, readings, baseline = drifted_run()
+    order = np.random.default_rng(3).permutation(len(crossing))
+    assert np.allclose(drift_baseline(empty, readings, crossing[order]), baseline[order],
+                       rtol=0, atol=1e-15)
+    # Unequal drifts in both halves, either way round
+    for first_half, second_half in ((2e-4, -1e-4), (-1e-4, 2e-4)):
+        _, _, crossing, empty, readings, baseline = drifted_run(0.35, first_half, second_half)
+        middle = crossing[crossing < empty[1]][-1]
+        assert drift_baseline(empty, readings, [middle])[0] == pytest.approx(
+            0.35 + first_half * middle / empty[1], abs=1e-15)
+
+
+def test_drift_bad_inputs():
+    _, _, crossing, empty, readings, _ = drifted_run()
+    with pytest.raises(WeightingError, match="two at least"):
+        drift_baseline(empty[:1], readings[:1], crossing)
+    with pytest.raises(WeightingError, match="differ in length"):
+        drift_baseline(empty, readings[:-1], crossing)
+    with pytest.raises(WeightingError, match="empty reading is not finite"):
+        drift_baseline(empty, [readings[0], np.nan, readings[2]], crossing)
+    with pytest.raises(WeightingError, match="impulse position is not finite"):
+        drift_baseline(empty, readings, np.append(crossing, np.inf))
+    with pytest.raises(WeightingError, match="rise strictly"):
+        drift_baseline(empty[::-1], readings, crossing)
+    with pytest.raises(WeightingError, match="also an empty one"):
+        drift_baseline(empty, readings, np.append(crossing, empty[1]))
+    with pytest.raises(WeightingError, match="outside the empty crossings"):
+        drift_baseline(empty[:2], readings[:2], crossing)
