@@ -1,10 +1,12 @@
 """Weighting function of the calibration channel from the impulses of one long run.
 
-The weighting deck puts one small impulse in each crossing after an empty
-reference crossing. We find each impulse in the saved detector current and read
-its crossing twice: the calibration output at the end, and the sum of the
-integrator input over the eight PHI1 samples. The readings less the reference go
-to ottava's weighting code. enc.py reads its own run with the same code.
+The weighting deck puts one small impulse in each crossing, with empty crossings
+at the start, the middle and the end of the run. We find each impulse in the
+saved detector current and read its crossing twice: the calibration output at
+the end, and the sum of the integrator input over the eight PHI1 samples. The
+references drift by a fraction of a millivolt over a run, so each reading goes
+to ottava's weighting code less the baseline interpolated between the empty
+crossings around it. enc.py reads its own run with the same code.
 """
 
 import argparse
@@ -29,8 +31,7 @@ CROSSING = 16 * PERIOD
 READ = 16.25 * PERIOD
 CHARGE = 4e-15
 # Crossing 2 is the first after the sequencer's bypass opens.
-REFERENCE = 2
-FIRST = 3
+FIRST = 2
 CS_OVER_CF = 0.25
 
 
@@ -40,23 +41,37 @@ class BenchError(Exception):
 
 @dataclass
 class Crossings:
+    crossing: np.ndarray
     delays: np.ndarray
     output: np.ndarray
-    output_reference: float
     sampled: np.ndarray
-    sampled_reference: float
+    empty: np.ndarray
+    empty_output: np.ndarray
+    empty_sampled: np.ndarray
     charge: float
 
+    @property
+    def output_baseline(self):
+        return weighting.drift_baseline(self.empty, self.empty_output, self.crossing)
 
-def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
+    @property
+    def sampled_baseline(self):
+        return weighting.drift_baseline(self.empty, self.empty_sampled, self.crossing)
+
+
+def crossing_outputs(path, empty, charge=CHARGE):
     """Impulse delays (s from the start of their crossing) and two readings of each crossing.
 
     The output is the calibration output at the end of the crossing. The sampled
     reading is Cs/Cf times the sum of buf - v_refi at the eight ends of PHI1, the
-    output of an ideal integrator. Every crossing from first to the last one read
-    must hold exactly one impulse of the given charge within 5 %, and the
-    reference crossing none.
+    output of an ideal integrator. The empty crossings, given by number, hold no
+    charge, and every other crossing between the first and the last of them holds
+    exactly one impulse of the given charge within 5 %.
     """
+    empty = np.array(sorted(set(int(number) for number in empty)))
+    if len(empty) < 2:
+        raise BenchError(f"{len(empty)} empty crossings given; the drift needs one before and "
+                         "one after the impulses")
     vectors = raw.read_vectors(path, ["time", "v(out_cal_p)", "v(out_cal_n)", "i(vq)",
                                       "v(xfe.buf)", "v(xfe.v_refi)", "v(xfe.phi1)"])
     time = vectors["time"]
@@ -68,8 +83,9 @@ def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
         raise BenchError(f"{path}: the time axis does not rise")
 
     last = int(np.floor((time[-1] - START - READ) / CROSSING + 1e-9))
-    if last < first:
-        raise BenchError(f"{path}: the run ends at {time[-1]:.4g} s, before the first impulse is read")
+    if last < empty[-1]:
+        raise BenchError(f"{path}: the run ends at {time[-1]:.4g} s, before the last empty "
+                         f"crossing {empty[-1]} is read")
     half = 0.5 * np.max(phi1)
     falls = np.nonzero((phi1[:-1] >= half) & (phi1[1:] < half))[0]
     fall_times = time[falls] + (half - phi1[falls]) / (phi1[falls + 1] - phi1[falls]) * (
@@ -90,15 +106,21 @@ def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
         moved = float(np.trapezoid(pulse_current, pulse_time))
         return begin, pulse_time, pulse_current, moved
 
-    # Reference crossing
-    _, _, _, moved = impulse(reference)
-    if moved > 0.01 * charge:
-        raise BenchError(f"{path}: the reference crossing {reference} holds {moved:.3g} C")
-    output_reference, sampled_reference = read(reference)
+    # Empty crossings
+    empty_output, empty_sampled = [], []
+    for crossing in empty:
+        _, _, _, moved = impulse(crossing)
+        if moved > 0.01 * charge:
+            raise BenchError(f"{path}: the empty crossing {crossing} holds {moved:.3g} C")
+        reading = read(crossing)
+        empty_output.append(reading[0])
+        empty_sampled.append(reading[1])
 
     # Impulses
-    delays, outputs, sampled, charges = [], [], [], []
-    for crossing in range(first, last + 1):
+    numbers, delays, outputs, sampled, charges = [], [], [], [], []
+    for crossing in range(empty[0] + 1, empty[-1]):
+        if crossing in empty:
+            continue
         begin, pulse_time, pulse_current, moved = impulse(crossing)
         if abs(moved / charge - 1) > 0.05:
             raise BenchError(f"{path}: crossing {crossing} holds {moved:.3g} C, not {charge:.3g} C")
@@ -111,20 +133,28 @@ def crossing_outputs(path, charge=CHARGE, reference=REFERENCE, first=FIRST):
         level = 0.5 * pulse_current.max()
         fraction = (level - pulse_current[low]) / (pulse_current[high] - pulse_current[low])
         edge = pulse_time[low] + fraction * (pulse_time[high] - pulse_time[low])
+        numbers.append(crossing)
         delays.append(edge - 0.05e-9 - begin)
         reading = read(crossing)
         outputs.append(reading[0])
         sampled.append(reading[1])
         charges.append(moved)
-    return Crossings(np.array(delays), np.array(outputs), output_reference, np.array(sampled),
-                     sampled_reference, float(np.mean(charges)))
+    if not numbers:
+        raise BenchError(f"{path}: no impulse crossing between the empty crossings")
+    return Crossings(np.array(numbers), np.array(delays), np.array(outputs), np.array(sampled),
+                     empty, np.array(empty_output), np.array(empty_sampled),
+                     float(np.mean(charges)))
 
 
 def write_points(path, crossings):
     with open(path, "w") as handle:
-        handle.write("delay,output,sampled\n")
-        for row in zip(crossings.delays, crossings.output, crossings.sampled):
-            handle.write("{:.6e},{:.9e},{:.9e}\n".format(*row))
+        handle.write("crossing,delay,output,sampled,output_baseline,sampled_baseline\n")
+        rows = zip(crossings.crossing, crossings.delays, crossings.output, crossings.sampled,
+                   crossings.output_baseline, crossings.sampled_baseline)
+        for row in rows:
+            handle.write("{:d},{:.6e},{:.9e},{:.9e},{:.9e},{:.9e}\n".format(*row))
+        for row in zip(crossings.empty, crossings.empty_output, crossings.empty_sampled):
+            handle.write("{:d},,{:.9e},{:.9e},,\n".format(*row))
 
 
 def write_shape(path, shape):
@@ -132,6 +162,13 @@ def write_shape(path, shape):
         handle.write("time,weight\n")
         for value, weight in zip(shape.time, shape.weight):
             handle.write(f"{value:.9e},{weight:.9e}\n")
+
+
+def report_drift(prefix, empty, readings):
+    """The baseline's drift over the run and how far the middle empty crossings leave its line."""
+    line = np.interp(empty, [empty[0], empty[-1]], [readings[0], readings[-1]])
+    print_figure(f"{prefix}drift_mv", 1e3 * (readings[-1] - readings[0]))
+    print_figure(f"{prefix}drift_bow_mv", 1e3 * float(np.max(np.abs(readings - line))))
 
 
 def report(prefix, delays, readings, reference, charge, rise_min):
@@ -184,17 +221,30 @@ def run_minutes(folder):
     return (rawfile.stat().st_mtime - mark.stat().st_mtime) / 60
 
 
-def impulses_in_deck(deck):
-    return sum(1 for line in Path(deck).read_text().splitlines() if re.match(r"^iw\d+\s", line))
+def deck_crossings(deck):
+    """The crossings of the deck's impulses, and its empty crossings from FIRST to one after the last."""
+    impulses = []
+    for line in Path(deck).read_text().splitlines():
+        if re.match(r"^iw\d+\s", line):
+            match = re.search(r"\{tzero\+(\d+)\*tclk", line)
+            if not match or int(match.group(1)) % 16:
+                raise BenchError(f"{deck}: '{line}' does not start in a crossing's period 0")
+            impulses.append(int(match.group(1)) // 16)
+    if len(set(impulses)) != len(impulses):
+        raise BenchError(f"{deck}: two impulses share a crossing")
+    if not impulses or min(impulses) <= FIRST:
+        raise BenchError(f"{deck}: the impulses must start after the empty crossing {FIRST}")
+    empty = [number for number in range(FIRST, max(impulses) + 2) if number not in impulses]
+    return impulses, empty
 
 
 def read_run(folder):
-    """The deck's crossings, each less the reference crossing."""
-    expected = impulses_in_deck(BENCHES / "weighting.sp")
-    crossings = crossing_outputs(folder / "weighting.raw")
-    if len(crossings.delays) != expected:
-        raise BenchError(f"weighting.raw holds {len(crossings.delays)} impulses, but the deck "
-                         f"places {expected}; the run stopped early")
+    """The deck's crossings, with the empty ones for the baseline."""
+    impulses, empty = deck_crossings(BENCHES / "weighting.sp")
+    crossings = crossing_outputs(folder / "weighting.raw", empty)
+    if list(crossings.crossing) != sorted(impulses):
+        raise BenchError(f"weighting.raw holds impulses in crossings {list(crossings.crossing)}, "
+                         f"but the deck places them in {sorted(impulses)}")
     return crossings
 
 
@@ -213,20 +263,23 @@ def main(argv=None):
     folder = Path(folder)
     try:
         crossings = read_run(folder)
-    except (BenchError, raw.RawFileError, OSError) as error:
+    except (BenchError, weighting.WeightingError, raw.RawFileError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     # Counts and time
     write_points(folder / "weighting_points.csv", crossings)
-    count = len(crossings.delays) + FIRST
+    count = int(crossings.empty[-1]) + 1
     print_figure("impulses", len(crossings.delays))
+    print_figure("empty_crossings", len(crossings.empty))
     print_figure("crossings", count)
     minutes = run_minutes(folder)
     if minutes is not None:
         print_figure("run_minutes", minutes)
         print_figure("minutes_per_crossing", minutes / count)
-    print_figure("baseline_v", crossings.output_reference)
+    print_figure("baseline_v", crossings.empty_output[0])
+    report_drift("", crossings.empty, crossings.empty_output)
+    report_drift("sampled_", crossings.empty, crossings.empty_sampled)
 
     # The ideal sum at the integrator input first, so that it prints even when
     # the output's baseline wanders.
@@ -234,7 +287,7 @@ def main(argv=None):
     passed = True
     for prefix, readings, name in (("sampled_", crossings.sampled, "integrator input, ideal sum"),
                                    ("", crossings.output, "calibration output")):
-        reference = (crossings.sampled_reference if prefix else crossings.output_reference)
+        reference = (crossings.sampled_baseline if prefix else crossings.output_baseline)
         shape, triangular = report(prefix, crossings.delays, readings, reference, crossings.charge,
                                    arguments.rise_min)
         passed = passed and triangular
