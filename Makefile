@@ -43,7 +43,7 @@ release-bench:
 	mkdir -p build/release && cp .spiceinit build/release/
 	cd build/release && ngspice -b ../../benches/release.sp
 
-# weighting function at tt: one deck of 45 crossings, about 40 minutes of one core
+# weighting function at tt: one deck of 48 crossings, four of them empty, about 40 minutes of one core
 weighting: sequencer
 	mkdir -p build/weighting && cp .spiceinit build/weighting/
 	rm -f build/weighting/weighting.raw build/weighting/weighting.start

@@ -64,9 +64,10 @@ def crossing_outputs(path, empty, charge=CHARGE):
 
     The output is the calibration output at the end of the crossing. The sampled
     reading is Cs/Cf times the sum of buf - v_refi at the eight ends of PHI1, the
-    output of an ideal integrator. The empty crossings, given by number, hold no
-    charge, and every other crossing between the first and the last of them holds
-    exactly one impulse of the given charge within 5 %.
+    output of an ideal integrator, with v_refi taken as its mean over the run. The
+    empty crossings, given by number, hold no charge, and every other crossing
+    between the first and the last of them holds exactly one impulse of the given
+    charge within 5 %.
     """
     empty = np.array(sorted(set(int(number) for number in empty)))
     if len(empty) < 2:
@@ -77,7 +78,8 @@ def crossing_outputs(path, empty, charge=CHARGE):
     time = vectors["time"]
     output = vectors["v(out_cal_p)"] - vectors["v(out_cal_n)"]
     current = np.abs(vectors["i(vq)"])
-    integrator_input = vectors["v(xfe.buf)"] - vectors["v(xfe.v_refi)"]
+    buf = vectors["v(xfe.buf)"]
+    reference = vectors["v(xfe.v_refi)"]
     phi1 = vectors["v(xfe.phi1)"]
     if np.any(np.diff(time) <= 0):
         raise BenchError(f"{path}: the time axis does not rise")
@@ -91,12 +93,24 @@ def crossing_outputs(path, empty, charge=CHARGE):
     fall_times = time[falls] + (half - phi1[falls]) / (phi1[falls + 1] - phi1[falls]) * (
         time[falls + 1] - time[falls])
 
-    def read(crossing):
+    def phi1_ends(crossing):
         begin = START + crossing * CROSSING
         ends = fall_times[(fall_times > begin + 7.5 * PERIOD) & (fall_times < begin + 16 * PERIOD)]
         if len(ends) != 8:
             raise BenchError(f"{path}: crossing {crossing} has {len(ends)} ends of PHI1, not 8")
-        sampled = CS_OVER_CF * float(np.sum(np.interp(ends, time, integrator_input)))
+        return ends
+
+    # v_refi takes no part in the response to the charge, but its error at the end
+    # of PHI1 moves by up to 0.7 mV from one crossing to the next and with the
+    # trapezoidal rule's tolerance, in runs without any charge (note on ENC). Its
+    # mean over the run keeps that scatter out of the weighting function.
+    everything = np.concatenate([phi1_ends(crossing) for crossing in range(empty[0], empty[-1] + 1)])
+    reference_mean = float(np.mean(np.interp(everything, time, reference)))
+
+    def read(crossing):
+        begin = START + crossing * CROSSING
+        samples = np.interp(phi1_ends(crossing), time, buf) - reference_mean
+        sampled = CS_OVER_CF * float(np.sum(samples))
         return float(np.interp(begin + READ, time, output)), sampled
 
     def impulse(crossing):

@@ -4,14 +4,16 @@ Weighting function: 4 fC impulses at stepped delays
 vmode mode_s 0 0
 
 * 4 fC as a 5 ns detector pulse, one in each crossing from crossing 3
-* Crossings 2 (the first after the bypass opens), 24 and 46 are empty, and the
+* Crossings 2 (the first after the bypass opens), 5, 25 and 47 are empty, and the
 * baseline under each impulse is interpolated between them. The delays count from
 * the start of period 0 of their crossing, 4 ns apart over the release and the
-* peak (periods 0.5 to 8).
+* peak (periods 0.5 to 8). They rise from crossing to crossing, but the earliest
+* comes last: a late charge leaves about 1 % of its peak in the next crossing,
+* and an early one the least (note on ENC).
 vq inp q 0
-iw03 q 0 pulse(0 0.8u {tzero+48*tclk+9.6n} 0.1n 0.1n 4.9n {1000*tclk})
-iw04 q 0 pulse(0 0.8u {tzero+64*tclk+19.3n} 0.1n 0.1n 4.9n {1000*tclk})
-iw05 q 0 pulse(0 0.8u {tzero+80*tclk+28.9n} 0.1n 0.1n 4.9n {1000*tclk})
+iw03 q 0 pulse(0 0.8u {tzero+48*tclk+19.3n} 0.1n 0.1n 4.9n {1000*tclk})
+iw04 q 0 pulse(0 0.8u {tzero+64*tclk+28.9n} 0.1n 0.1n 4.9n {1000*tclk})
+* crossing 5 is empty, at the knee of the baseline's settling after the bypass
 iw06 q 0 pulse(0 0.8u {tzero+96*tclk+38n} 0.1n 0.1n 4.9n {1000*tclk})
 iw07 q 0 pulse(0 0.8u {tzero+112*tclk+42n} 0.1n 0.1n 4.9n {1000*tclk})
 iw08 q 0 pulse(0 0.8u {tzero+128*tclk+46n} 0.1n 0.1n 4.9n {1000*tclk})
@@ -30,8 +32,8 @@ iw20 q 0 pulse(0 0.8u {tzero+320*tclk+94n} 0.1n 0.1n 4.9n {1000*tclk})
 iw21 q 0 pulse(0 0.8u {tzero+336*tclk+98n} 0.1n 0.1n 4.9n {1000*tclk})
 iw22 q 0 pulse(0 0.8u {tzero+352*tclk+102n} 0.1n 0.1n 4.9n {1000*tclk})
 iw23 q 0 pulse(0 0.8u {tzero+368*tclk+106n} 0.1n 0.1n 4.9n {1000*tclk})
-* crossing 24 is the middle empty crossing
-iw25 q 0 pulse(0 0.8u {tzero+400*tclk+110n} 0.1n 0.1n 4.9n {1000*tclk})
+iw24 q 0 pulse(0 0.8u {tzero+384*tclk+110n} 0.1n 0.1n 4.9n {1000*tclk})
+* crossing 25 is empty, in the middle of the run
 iw26 q 0 pulse(0 0.8u {tzero+416*tclk+114n} 0.1n 0.1n 4.9n {1000*tclk})
 iw27 q 0 pulse(0 0.8u {tzero+432*tclk+118n} 0.1n 0.1n 4.9n {1000*tclk})
 iw28 q 0 pulse(0 0.8u {tzero+448*tclk+122n} 0.1n 0.1n 4.9n {1000*tclk})
@@ -52,9 +54,10 @@ iw42 q 0 pulse(0 0.8u {tzero+672*tclk+260.1n} 0.1n 0.1n 4.9n {1000*tclk})
 iw43 q 0 pulse(0 0.8u {tzero+688*tclk+279.4n} 0.1n 0.1n 4.9n {1000*tclk})
 iw44 q 0 pulse(0 0.8u {tzero+704*tclk+289.1n} 0.1n 0.1n 4.9n {1000*tclk})
 iw45 q 0 pulse(0 0.8u {tzero+720*tclk+298.7n} 0.1n 0.1n 4.9n {1000*tclk})
-* crossing 46 is the last empty crossing
+iw46 q 0 pulse(0 0.8u {tzero+736*tclk+9.6n} 0.1n 0.1n 4.9n {1000*tclk})
+* crossing 47 is empty, the last
 
-.tran 1n {tzero+752.5*tclk}
+.tran 1n {tzero+768.5*tclk}
 
 .control
 set filetype=binary
