@@ -4,7 +4,9 @@ A short weighting run gives the weighting function and the chain gain, a .noise
 run and an AC run at the integrating operating point give the noise at the
 integrator input and its transfer from the detector. ottava.enc integrates the
 one against the other over the CSA's band and adds the sampled kT/C terms; the
-noise above that band enters as eight samples through Cs/Cf.
+noise above that band enters as eight samples through Cs/Cf. The weighting run
+has empty crossings at its start, middle and end, and each impulse is read
+against the baseline interpolated between them.
 """
 
 import os
@@ -24,14 +26,26 @@ sys.path.insert(0, str(BENCHES))
 
 from ottava import enc, raw, weighting  # noqa: E402
 from ottava.figures import print_figure  # noqa: E402
-from weighting import CHARGE, FIRST, PERIOD, BenchError, crossing_outputs  # noqa: E402
+from weighting import (CHARGE, FIRST, PERIOD, BenchError, crossing_outputs,  # noqa: E402
+                       report_drift, write_points, write_shape)
 
-# Delays in periods: 0.75 period apart over the release and the peak, so the
-# rise is resolved (no gap over 0.75 period in periods 2 to 7). A charge late in
-# RST is not cleared by the end of LS and reads slightly negative, so the first
-# delays sit early in RST and just before its end. The fall of the integrator is
-# linear and needs few points; the first and last are zero.
-DELAYS = [0.25, 1.0, 1.75, 2.0, 2.75, 3.5, 4.25, 5.0, 5.75, 6.5, 7.2, 8.2, 10.5, 13.0, 15.6]
+# Impulse delays in periods, one a crossing from crossing FIRST, and None for an
+# empty crossing. The delays are 0.75 period apart over the release and the
+# peak, so the rise is resolved (no gap over 0.75 period in periods 2 to 7). A
+# charge late in RST is not cleared by the end of LS and reads slightly negative,
+# so one delay sits just before its end. The fall of the integrator is linear
+# and needs few points, and the last is zero.
+# The baseline settles for about four crossings after the bypass opens and then
+# moves slowly, so the middle empty crossing sits early, at that knee. A charge
+# late in a crossing leaves up to 1 % of its peak in the next one, so the crossings
+# before the empty ones hold early charges, which leave the least (note on ENC).
+SCHEDULE = [None, 15.6, 1.75, None, 2.75, 3.5, 4.25, 5.0, 5.75, 6.5, 7.2, 8.2, 10.5, 13.0, 2.0,
+            None]
+DELAYS = [delay for delay in SCHEDULE if delay is not None]
+EMPTY = [FIRST + index for index, delay in enumerate(SCHEDULE) if delay is None]
+# The rise that the delays must resolve, and their largest gap there, in periods
+RESOLVED = (2.0, 7.0)
+GAP_MAX = 0.75
 # The specification's least rise of the weighting function, 10 to 90 %, in periods
 RISE_MIN = 3.0
 # Level-shift capacitor and its divider with the follower's gate, from the
@@ -43,8 +57,10 @@ CS_OVER_CF = 0.25
 TRANSFERS = 8
 ELECTRON = 1.602176634e-19
 
-# Top-level instances of enc_noise.sp and the term each one's noise goes to
-GROUPS = {"xcsa": "csa", "xbias": "references", "xbuf": "chain", "xint": "chain"}
+# Top-level instances of enc_noise.sp and the term each one's noise goes to; the
+# integrator's OTA is split out of xint by its instance.
+GROUPS = {"xcsa": "csa", "xbias": "references", "xbuf": "chain", "xint": "chain",
+          "xint.xota": "ota"}
 GROUP_MARK = "* group sums"
 NOISE_LINE = "noise v(buf,v_refi) iin dec 20 1e3 1e10 1"
 
@@ -86,14 +102,16 @@ def deck_body(path, under_signoff):
 
 
 def weighting_deck(under_signoff, models):
-    crossings = FIRST + len(DELAYS)
+    crossings = FIRST + len(SCHEDULE)
     lines = ["ENC bench: weighting function from 4 fC impulses", *models]
     lines += deck_body(BENCHES / "channel_common.sp", under_signoff)
     lines += ["vmode mode_s 0 0", "",
-              "* one impulse a crossing after the empty reference crossing",
+              f"* one impulse a crossing; crossings {', '.join(map(str, EMPTY))} are empty",
               "vq inp q 0"]
-    for index, delay in enumerate(DELAYS):
+    for index, delay in enumerate(SCHEDULE):
         crossing = FIRST + index
+        if delay is None:
+            continue
         lines.append(f"iw{crossing:02d} q 0 pulse(0 {CHARGE / 5e-9:g} "
                      f"{{tzero+{16 * crossing + delay:g}*tclk}} 0.1n 0.1n 4.9n {{1000*tclk}})")
     lines += ["", f".tran 1n {{tzero+{16 * crossings + 0.5:g}*tclk}}", "",
@@ -132,14 +150,17 @@ def noise_deck(under_signoff, models, groups=None):
 
 
 def noise_groups(log):
-    """Each device's noise vector from the listing, grouped by the top-level instance."""
+    """Each device's noise vector from the listing, grouped by its instance in GROUPS."""
     groups = {name: [] for name in GROUPS.values()}
     groups["other"] = []
     for line in Path(log).read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*(onoise_[nr]\.(\w+)(?:\.\S*)?\.(?:nsg13_lv_[np]mos|nr1|r1))\s*:", line)
+        match = re.match(r"^\s*(onoise_[nr]\.(\w+(?:\.\S*)?)\.(?:nsg13_lv_[np]mos|nr1|r1))\s*:",
+                         line)
         plain = re.match(r"^\s*(onoise_r\w+)\s*:", line)
         if match:
-            groups[GROUPS.get(match.group(2), "other")].append(match.group(1))
+            path = match.group(2).split(".")
+            instance = ".".join(path[:2]) if ".".join(path[:2]) in GROUPS else path[0]
+            groups[GROUPS.get(instance, "other")].append(match.group(1))
         elif plain and not re.search(r"_(thermal|1overf)$", plain.group(1)):
             groups["other"].append(plain.group(1))
     if not all(groups[name] for name in GROUPS.values()):
@@ -147,6 +168,21 @@ def noise_groups(log):
                          f"({', '.join(f'{name} {len(found)}' for name, found in groups.items())})")
     # Each name once; a device's parts and its total share the name's stem.
     return {name: sorted(set(found)) for name, found in groups.items() if found}
+
+
+def check_resolution(delays):
+    """The measured delays leave no gap over GAP_MAX in the rise, or the rise is not resolved."""
+    periods = np.sort(np.asarray(delays) / PERIOD)
+    # The delays are read from the pulses' edges, to a few picoseconds.
+    slack = 0.01
+    start = np.nonzero(periods <= RESOLVED[0] + slack)[0]
+    end = np.nonzero(periods >= RESOLVED[1] - slack)[0]
+    if len(start) == 0 or len(end) == 0:
+        raise BenchError(f"the delays do not cover periods {RESOLVED[0]:g} to {RESOLVED[1]:g}")
+    gaps = np.diff(periods[start[-1]:end[0] + 1])
+    if np.max(gaps) > GAP_MAX + slack:
+        raise BenchError(f"the delays leave a gap of {np.max(gaps):.2f} periods in periods "
+                         f"{RESOLVED[0]:g} to {RESOLVED[1]:g}, over {GAP_MAX:g}")
 
 
 def simulate(folder, name, text, products):
@@ -209,6 +245,44 @@ def wideband_term(frequency, output_psd, gain):
     return np.sqrt(TRANSFERS * variance) * CS_OVER_CF / abs(gain) / ELECTRON
 
 
+def estimate(folder, groups, shape, temperature):
+    """Every term from the noise run's rawfiles in folder and a weighting function."""
+    noise = raw.read_vectors(folder / "enc_noise.raw", ["frequency", "onoise_spectrum"])
+    transfer = raw.read_vectors(folder / "enc_transfer.raw", ["frequency", "transfer"])
+    parts = raw.read_vectors(folder / "enc_noise_groups.raw",
+                             ["frequency", *(f"psd_{group}" for group in groups)])
+    if (len(noise["frequency"]) != len(transfer["frequency"])
+            or not np.allclose(noise["frequency"], transfer["frequency"], rtol=1e-9, atol=0)):
+        raise BenchError("the noise and transfer sweeps are not at the same frequencies")
+    total_psd = sum(np.abs(parts[f"psd_{group}"]) for group in groups)
+    if not np.allclose(total_psd, np.abs(noise["onoise_spectrum"]) ** 2, rtol=0.01, atol=0):
+        raise BenchError("the blocks' noise does not add up to the total within 1 %")
+
+    # Estimate
+    # Referred back through the dying transfer, the noise above the CSA's band
+    # would meet the sparse weighting function's corners, which are not the
+    # channel's. The weighting takes the band below the split, the samples the rest.
+    # Each block's noise takes both parts: the weighting below the split and
+    # the eight samples above it. The followers and the integrator's switches
+    # are the sampled wideband term.
+    frequency = noise["frequency"]
+    split = split_frequency(frequency, np.abs(transfer["transfer"]))
+    terms = {}
+    for group in groups:
+        output_psd = np.abs(parts[f"psd_{group}"])
+        below = enc.noise_enc(frequency[:split + 1], output_psd[:split + 1],
+                              np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
+        above = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
+        terms[group] = float(np.hypot(below, above))
+    extra = {"enc_references_e": terms["references"],
+             "enc_sampled_wideband_e": float(np.hypot(terms["chain"], terms.get("other", 0.0))),
+             "enc_ota_e": terms["ota"]}
+    result = enc.estimate(terms["csa"], temperature, shape.peak_value, extra=extra,
+                          noise_name="enc_csa_e", c1=LEVEL_SHIFT_C1,
+                          divider=LEVEL_SHIFT_DIVIDER)
+    return result, float(frequency[split])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "enc")
     folder.mkdir(parents=True, exist_ok=True)
@@ -223,16 +297,23 @@ def main():
                                      ["enc_weighting.raw"])
         # The sum at the integrator input is the weighting function that the noise
         # at that node sees, and it holds still while the output's baseline wanders.
-        crossings = crossing_outputs(folder / "enc_weighting.raw")
+        crossings = crossing_outputs(folder / "enc_weighting.raw", EMPTY)
         if len(crossings.delays) != len(DELAYS):
             raise BenchError(f"the weighting run read {len(crossings.delays)} impulses, "
                              f"not {len(DELAYS)}")
+        check_resolution(crossings.delays)
+        write_points(folder / "enc_weighting_points.csv", crossings)
+        report_drift("sampled_", crossings.empty, crossings.empty_sampled)
         shape = weighting.measure(crossings.delays, crossings.sampled, crossings.charge,
-                                  crossings.sampled_reference, PERIOD)
-        with open(folder / "enc_weighting.csv", "w") as handle:
-            handle.write("time,weight\n")
-            for value, weight in zip(shape.time, shape.weight):
-                handle.write(f"{value:.9e},{weight:.9e}\n")
+                                  crossings.sampled_baseline, PERIOD)
+        write_shape(folder / "enc_weighting.csv", shape)
+        print_figure("peak_time_ns", shape.peak_time * 1e9)
+        print_figure("rise_periods", shape.rise_periods)
+        print_figure("fall_periods", shape.fall_periods)
+        print_figure("gain_v_per_c", shape.peak_value)
+        print_figure("first_weight", shape.weight[0])
+        print_figure("last_weight", shape.weight[-1])
+        print_figure("weighting_minutes", seconds_weighting / 60)
 
         # Noise and transfer
         # A one-point run lists the devices' noise vectors, so the full run can sum
@@ -242,48 +323,12 @@ def main():
         seconds_noise = simulate(folder, "enc_noise", noise_deck(under_signoff, models, groups),
                                  ["enc_noise.raw", "enc_transfer.raw", "enc_noise_groups.raw"])
         operating_point(folder / "enc_noise.log")
-        noise = raw.read_vectors(folder / "enc_noise.raw", ["frequency", "onoise_spectrum"])
-        transfer = raw.read_vectors(folder / "enc_transfer.raw", ["frequency", "transfer"])
-        parts = raw.read_vectors(folder / "enc_noise_groups.raw",
-                                 ["frequency", *(f"psd_{group}" for group in groups)])
-        if (len(noise["frequency"]) != len(transfer["frequency"])
-                or not np.allclose(noise["frequency"], transfer["frequency"], rtol=1e-9, atol=0)):
-            raise BenchError("the noise and transfer sweeps are not at the same frequencies")
-        total_psd = sum(np.abs(parts[f"psd_{group}"]) for group in groups)
-        if not np.allclose(total_psd, np.abs(noise["onoise_spectrum"]) ** 2, rtol=0.01, atol=0):
-            raise BenchError("the blocks' noise does not add up to the total within 1 %")
-
-        # Estimate
-        # Referred back through the dying transfer, the noise above the CSA's band
-        # would meet the sparse weighting function's corners, which are not the
-        # channel's. The weighting takes the band below the split, the samples the rest.
-        # Each block's noise takes both parts: the weighting below the split and
-        # the eight samples above it. The followers and the integrator's switches
-        # are the sampled wideband term.
-        frequency = noise["frequency"]
-        split = split_frequency(frequency, np.abs(transfer["transfer"]))
-        terms = {}
-        for group in groups:
-            output_psd = np.abs(parts[f"psd_{group}"])
-            below = enc.noise_enc(frequency[:split + 1], output_psd[:split + 1],
-                                  np.abs(transfer["transfer"][:split + 1]), shape.time, shape.weight)
-            above = wideband_term(frequency[split:], output_psd[split:], shape.peak_value)
-            terms[group] = float(np.hypot(below, above))
-        extra = {"enc_references_e": terms["references"],
-                 "enc_sampled_wideband_e": float(np.hypot(terms["chain"], terms.get("other", 0.0)))}
-        result = enc.estimate(terms["csa"], temperature, shape.peak_value, extra=extra,
-                              noise_name="enc_csa_e", c1=LEVEL_SHIFT_C1,
-                              divider=LEVEL_SHIFT_DIVIDER)
+        result, split_hz = estimate(folder, groups, shape, temperature)
     except (BenchError, raw.RawFileError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    print_figure("peak_time_ns", shape.peak_time * 1e9)
-    print_figure("rise_periods", shape.rise_periods)
-    print_figure("fall_periods", shape.fall_periods)
-    print_figure("gain_v_per_c", shape.peak_value)
-    print_figure("split_mhz", frequency[split] / 1e6)
-    print_figure("weighting_minutes", seconds_weighting / 60)
+    print_figure("split_mhz", split_hz / 1e6)
     print_figure("noise_minutes", seconds_noise / 60)
     enc.print_estimate(result)
     if not shape.rise_periods >= RISE_MIN:
