@@ -1,78 +1,79 @@
 # Calibration ENC over its limit
 
 ## What we saw
-The ENC estimate is 2435 e- rms at tt and 3420 e- rms at ss_hot against the
-specification's 2000 e- (enc bench, tt and ss_hot, schematic, 19 impulse delays).
-The first build gave 3629 e- at tt. The terms are:
-
-| term | tt | ss_hot | plan, tt | plan, ss_hot |
-|---|---|---|---|---|
-| charge amplifier (enc_csa_e) | 1298 | 1786 | 1200 | 1430 |
-| references and bias block (enc_references_e) | 1363 | 2379 | 150 | 150 |
-| sampled wideband: followers, integrator switches (enc_sampled_wideband_e) | 1087 | 1073 | 260 | 300 |
-| reset, kT Cf | 508 | 555 | 508 | 555 |
-| level shift, kT/C1 with C1 = 8 pF (the buffer in these runs still has 4 pF) | 234 | 256 | 240 | 260 |
-| integrator kT/C | 945 | 1149 | 970 | 1050 |
-| OTA | not printed yet | | 250 | 270 |
-| total (RSS) | 2435 | 3420 | 1690 | 1930 |
-
-The weighting function rises over 3.72 periods (10 to 90 %) at tt and 3.49 at
-ss_hot, and falls over 6.56 and 6.65. A charge that arrives as RST ends keeps
-16 % at tt and 47 % at ss_hot (the weight at a delay of 2.0 periods), so at
-ss_hot most of the rise is a step at the end of RST and the 10 to 90 % figure
-flatters it. The weights at 0.25 and 1.0 periods read -4 and -5 % at tt, -5 and
--8 % at ss_hot. The chain gain is 1.23 V/pC at tt and
-1.10 at ss_hot, 10 % below tt where the budget assumes 5 %.
+Before the bias and integrator revision the estimate was 2435 e- rms at tt and
+3420 e- rms at ss_hot against the specification's 2000 e- (enc bench by block,
+hand runs, schematic). In the clean-clone sign-off run of b5ba002 the bench
+refused its weighting function at tt, which ended at -5.4 % of its peak, and at
+ff_cold (7.3 %). Its charges in RST, which the reset clears, read -3.4 and
+-4.9 % of the peak, so every impulse crossing sat low against the one empty
+crossing that the bench read, crossing 2.
 
 ## Cause
-The bench now splits the .noise run by block: each device's noise is summed
-for the charge amplifier, the bias block and the rest, and each sum takes both
-the weighting below the split frequency and the eight samples above it.
+We ran the weighting deck that `signoff sim` wrote at tt with its impulses
+removed (hand runs, three drawn blocks extracted, crossings 2 to 18) and read
+each crossing as the bench does. Three things move the readings of a 4 fC
+impulse, whose peak is about 4.7 mV in the sum at the integrator input.
 
-The amplifier's term is near the budget at tt. It shows 2.75 nV/rtHz at
-10 MHz, not 2.2 (see the note on the amplifier noise), and the slow corner's
-lower gain and the pedestal at the start of the rise add the rest at ss_hot.
-Its largest device contributions:
-
-The largest contributions now, referred to the input (csa_noise with each
-device's part, tt, schematic):
-
-| device | 1 MHz | 10 MHz |
+| effect | size at tt | where |
 |---|---|---|
-| input pair, each (xm1, xm2) | 2.13 nV/rtHz | 1.50 nV/rtHz |
-| folding sinks (xm4, xm3) | 1.00, 0.96 nV/rtHz | 0.97, 0.85 nV/rtHz |
-| regulation inputs (xa2, xa3), each | 1.05 nV/rtHz | 0.25 nV/rtHz |
-| v_rst filter resistor in the bias block (xr2) | 0.69 nV/rtHz | 0.07 nV/rtHz |
-| mirror (xm8, xm7) | 0.33 nV/rtHz | 0.61, 0.56 nV/rtHz |
-| output and left cascodes (xm6, xm5) | 0.14 nV/rtHz | 0.33, 0.31 nV/rtHz |
-| tail (xtail) | 0.11 nV/rtHz | 0.32 nV/rtHz |
-| total | 3.94 nV/rtHz | 2.75 nV/rtHz |
+| the baseline settles after the bypass opens | the sum of buf falls 0.25 mV over crossings 2 to 6, then rises 0.17 mV by crossing 18 | buf, smooth, the same with trtol=3 within 16 uV |
+| v_refi's error at the end of PHI1 scatters | 0.69 mV low in crossing 6 alone, in the empty run and the impulse run alike; trtol=3 moves its sum by 0.63 to 0.81 mV | v_refi, numerical |
+| a late charge leaves part of itself in the next crossing | -10, -31 and -52 uV (0.2, 0.7 and 1.1 % of the peak) after charges at 5.0, 13.0 and 15.6 periods | buf |
 
-The bias block's term is the largest at ss_hot. At 10 MHz its largest
-devices are the PMOS diode of the reference currents (xpd) and the NMOS that
-feeds it (xn5), the v_refi follower (xmf) and its current source (xp5), and the
-buffer's 10 uA mirror (xn2). None of these lines is filtered, and v_refi has no
-capacitor of its own yet. The sampled wideband term is the buffer and the
-integrator's switches above the split at 45 MHz.
+v_refi takes no part in the response: the impulse run and the empty run agree
+on its sum within 4 uV in every crossing except two where one run has such a
+dip (87 and 119 uV). With the first empty crossing alone the function ends at
+-5.4 % of its peak, as in the sign-off run. With the empty run's baseline
+subtracted crossing by crossing the estimate is 1885 e-, and with the baseline
+interpolated between crossings 2, 10 and 18 but v_refi read as it is, 1932 e-,
+almost all of the difference from crossing 6. The same deck with a print step
+of 0.8 or 0.5 ns stopped at 1.169 us with a timestep too small on vdd, and with
+reltol=1e-4 it found no initial timepoint.
 
 ## Fix
-Done here: the amplifier's noise is halved at 10 MHz (5.56 to 2.75 nV/rtHz),
-the release is slower and nearly linear (rise 2.0 to 3.7 periods at tt), and the
-bench prints each block's term. Still needed, outside the amplifier: filters on
-the bias block's reference current lines and the buffer's bias, the capacitor
-on v_refi and the OTA's sampled term. In the slow reset, the first release
-level must come down at ss_hot: the block bench shows a pedestal of 0.18 there
-(see the note on the release steps) and the channel 0.47. The row
-stays on the pending list with these figures.
+The weighting run has empty crossings at its start (crossing 2), at the knee of
+the settling (crossing 5) and at its end (crossing 17), and ottava's weighting
+code interpolates the baseline under each impulse crossing between them. The
+sum at the integrator input takes v_refi as its mean over the run's PHI1 ends.
+The crossings before the empty ones hold charges early in the crossing, and the
+delay at 1.0 period, which confirmed a zero, is gone, so the run is 18
+crossings as before. The delays keep their 0.75 period over periods 2 to 7,
+and the bench checks that gap and fails under a rise of 3 periods. The OTA's
+noise is now its own term, split out of the integrator by its instance.
 
-## With the amplifier's own bypass
-With the amplifier's bias filters opened a crossing before the references'
-(note on the channel baseline), the ENC bench at tt reads a weighting function
-that rises from 0.18 of its peak at 2.0 periods to its peak at 6.5 periods and
-falls to -0.054 of it at 15.6 periods. The impulses in RST read -0.034 and
--0.049 of the peak. So about 5 % of the peak is still offset between crossing
-2 and the later crossings, and the bench refuses the function for ending at
-5.4 % of its peak against its 5 % (`signoff sim signoff/ottava.toml enc
---corner tt --samples 0`, three drawn blocks extracted). Where the refusal
-came from 2.6 to 4.3 mV before, it is now about 0.2 mV. The other corners have
-not been run with it outside the sign-off run.
+ENC bench by block, `signoff sim signoff/ottava.toml enc --corner C --samples
+0`, three drawn blocks extracted, estimate (e- rms):
+
+| term | tt | ff_cold |
+|---|---|---|
+| charge amplifier (enc_csa_e) | 1254 | 1177 |
+| bias block and references (enc_references_e) | 543 | 496 |
+| sampled wideband: followers, integrator switches (enc_sampled_wideband_e) | 629 | 543 |
+| reset, kT Cf (enc_reset_e) | 508 | 485 |
+| level shift, kT/C1 (enc_level_shift_e) | 234 | 224 |
+| integrator kT/C (enc_integrator_e) | 994 | 851 |
+| OTA at the integrator input (enc_ota_e) | 1.1 | 1.0 |
+| total (enc_e) | 1888 | 1714 |
+| rise, 10 to 90 % (periods) | 3.54 | 3.21 |
+| gain (V/pC) | 1.167 | 1.300 |
+| weighting run (minutes) | 18.7 | 18.4 |
+
+At tt the estimate agrees with the empty run's crossing-by-crossing baseline
+(1885 e-). The weights at the function's ends read 0.013 and 0.006 at tt.
+At ss_cold the weighting run found no operating point (gmin stepping, source
+stepping and the transient operating point failed), and at ss_hot it stopped
+with a timestep too small on vdd at 0.863 us, in crossing 2, as every ss_hot
+channel deck did in the sign-off run. At ff_hot it stopped the same way at
+0.572 us, in crossing 1, as in the sign-off run. Those three corners have no
+figure.
+
+## Still open
+The OTA's term is only its noise at `buf` minus `v_refi` with PHI1 closed, where
+the OTA is not in the signal path. Its noise during the charge transfer in PHI2,
+the budget's 250 e-, is not estimated by any bench yet. The ss_cold, ss_hot
+and ff_hot runs need the mended channel numerics, and ss_hot is the corner that
+the budget expects to be worst. The middle empty crossing sits at the knee that
+we measured at tt. Whether the other corners settle as fast is not known yet;
+each run prints how far the middle empty crossing leaves the line between the
+first and the last (sampled_drift_bow_mv, 0.22 mV at tt and 0.03 mV at ff_cold).
