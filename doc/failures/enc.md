@@ -68,6 +68,13 @@ channel deck did in the sign-off run. At ff_hot it stopped the same way at
 0.572 us, in crossing 1, as in the sign-off run. Those three corners have no
 figure.
 
+`make weighting` (tt, schematic, 42 impulses with empty crossings 2, 5, 25 and
+47, 37 minutes) gives a smooth function in the sum at the integrator input,
+rising over 3.69 periods to its peak at 6.75 periods, with 1.21 V/pC and ends
+at -0.028 and -0.010. The calibration output reads 0.23 at 1.97 periods, where
+that sum reads 0.10. That charge is in crossing 6, whose v_refi dip the real
+integrator samples.
+
 ## Still open
 The OTA's term is only its noise at `buf` minus `v_refi` with PHI1 closed, where
 the OTA is not in the signal path. Its noise during the charge transfer in PHI2,
