@@ -62,6 +62,9 @@ ELECTRON = 1.602176634e-19
 GROUPS = {"xcsa": "csa", "xbias": "references", "xbuf": "chain", "xint": "chain",
           "xint.xota": "ota"}
 GROUP_MARK = "* group sums"
+# The OTA's own noise, from the integrator alone in PHI2 (the OTA's loop bench)
+OTA_DECK = BENCHES / "pm_ota.sp"
+OTA_NOISE_LINE = "noise v(ip,in) vinj_p dec 20 1e3 1e10 1"
 NOISE_LINE = "noise v(buf,v_refi) iin dec 20 1e3 1e10 1"
 
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
@@ -147,6 +150,54 @@ def noise_deck(under_signoff, models, groups=None):
         lines.append(line)
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def ota_noise_deck(under_signoff, models, names=None):
+    """The OTA's noise deck; without names, a one-point run that lists the noise vectors.
+
+    It holds the integrator alone in PHI2 with the DC state of the OTA's loop
+    bench, whose keepers give the floating inputs and CMFB nodes their levels.
+    """
+    body = deck_body(OTA_DECK, under_signoff)
+    if ".control" not in [line.strip() for line in body]:
+        raise BenchError(f"{OTA_DECK.name} has no .control line")
+    body = body[:[line.strip() for line in body].index(".control")]
+    lines = ["ENC bench: the integrator's OTA in PHI2", *models, *body,
+             ".control", "set filetype=binary", "alterparam state1=0", "alterparam state2=1",
+             "reset", "op", "let ota_cm_v = (v(load_p)+v(load_n))/2-v(v_cm)", "print ota_cm_v"]
+    if names is None:
+        lines += ["noise v(ip,in) vinj_p lin 1 1e6 1e6 1", "setplot noise1", "display"]
+    else:
+        lines += [OTA_NOISE_LINE, "setplot noise1", "let psd_ota = 0*frequency"]
+        lines += [f"let psd_ota = psd_ota + v({name})^2" for name in names]
+        lines.append("write enc_ota_noise.raw psd_ota onoise_spectrum")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ota_names(log):
+    """The noise vectors of the OTA's devices in the listing."""
+    names = set()
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(onoise_[nr]\.xota\.\S*\.(?:nsg13_lv_[np]mos|nr1|r1))\s*:", line)
+        if match:
+            names.add(match.group(1))
+    if not names:
+        raise BenchError(f"{log}: the listing holds no noise of the OTA's devices")
+    return sorted(names)
+
+
+def ota_common_mode(log):
+    """The OTA's output common mode against v_cm at the PHI2 operating point."""
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*ota_cm_v\s*=\s*(\S+)", line)
+        if match:
+            common = float(match.group(1))
+            # A wrong DC state is hundreds of millivolts off v_cm.
+            if abs(common) > 0.1:
+                raise BenchError(f"{log}: the OTA's output common mode is {common:.3g} V off v_cm")
+            return common
+    raise BenchError(f"{log}: the operating point did not print ota_cm_v")
 
 
 def noise_groups(log):
@@ -245,6 +296,22 @@ def wideband_term(frequency, output_psd, gain):
     return np.sqrt(TRANSFERS * variance) * CS_OVER_CF / abs(gain) / ELECTRON
 
 
+def ota_term(folder, gain):
+    """Electrons of the OTA's own noise that the integrator samples.
+
+    The two Cs keep the noise between the OTA's inputs when each PHI2 opens, and
+    Cf carries the sum of the eight to the output. The output holds the same
+    noise once more at the read instant, which the PHI2 spectrum stands in for.
+    """
+    parts = raw.read_vectors(folder / "enc_ota_noise.raw", ["frequency", "psd_ota", "onoise_spectrum"])
+    frequency, psd = parts["frequency"], np.abs(parts["psd_ota"])
+    if np.any(psd > 1.01 * np.abs(parts["onoise_spectrum"]) ** 2):
+        raise BenchError("the OTA's devices give more noise than the whole PHI2 run")
+    summed = enc.sample_sum_variance(frequency, psd, TRANSFERS, PERIOD)
+    read = enc.sample_sum_variance(frequency, psd, 1, PERIOD)
+    return float(np.sqrt(CS_OVER_CF ** 2 * summed + read) / abs(gain) / ELECTRON)
+
+
 def estimate(folder, groups, shape, temperature):
     """Every term from the noise run's rawfiles in folder and a weighting function."""
     noise = raw.read_vectors(folder / "enc_noise.raw", ["frequency", "onoise_spectrum"])
@@ -276,7 +343,7 @@ def estimate(folder, groups, shape, temperature):
         terms[group] = float(np.hypot(below, above))
     extra = {"enc_references_e": terms["references"],
              "enc_sampled_wideband_e": float(np.hypot(terms["chain"], terms.get("other", 0.0))),
-             "enc_ota_e": terms["ota"]}
+             "enc_ota_e": float(np.hypot(terms["ota"], ota_term(folder, shape.peak_value)))}
     result = enc.estimate(terms["csa"], temperature, shape.peak_value, extra=extra,
                           noise_name="enc_csa_e", c1=LEVEL_SHIFT_C1,
                           divider=LEVEL_SHIFT_DIVIDER)
@@ -323,6 +390,11 @@ def main():
         seconds_noise = simulate(folder, "enc_noise", noise_deck(under_signoff, models, groups),
                                  ["enc_noise.raw", "enc_transfer.raw", "enc_noise_groups.raw"])
         operating_point(folder / "enc_noise.log")
+        simulate(folder, "enc_ota_list", ota_noise_deck(under_signoff, models), [])
+        names = ota_names(folder / "enc_ota_list.log")
+        seconds_noise += simulate(folder, "enc_ota", ota_noise_deck(under_signoff, models, names),
+                                  ["enc_ota_noise.raw"])
+        ota_common_mode(folder / "enc_ota.log")
         result, split_hz = estimate(folder, groups, shape, temperature)
     except (BenchError, raw.RawFileError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -86,6 +86,48 @@ def noise_enc(frequency, output_psd, transfer, time, weight):
     return float(np.sqrt(charge_squared) / ELECTRON)
 
 
+def sample_sum_variance(frequency, psd, samples, period):
+    """Variance (V^2) of the sum of a node's noise taken at samples instants a period apart.
+
+    psd is the one-sided noise at the node (V^2/Hz). The sum weights the spectrum
+    by |sum of exp(j 2 pi f k T)|^2, which is samples^2 near zero and multiples of
+    1/T and samples on average, so slow noise adds in step and fast noise at random.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if not (frequency.ndim == 1 and frequency.shape == psd.shape and len(frequency) >= 2):
+        raise EncError("frequencies and noise differ in length, or hold fewer than two points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise EncError("the frequency or the noise is not finite everywhere")
+    if not (np.all(frequency > 0) and np.all(psd > 0)):
+        raise EncError("the frequency and the noise must be above zero everywhere")
+    if np.any(np.diff(frequency) <= 0):
+        raise EncError("the frequencies must rise strictly")
+    if not (int(samples) == samples and samples >= 1):
+        raise EncError(f"the samples must be a whole number of at least one, not {samples}")
+    if not (np.isfinite(period) and period > 0):
+        raise EncError(f"the period must be above zero, not {period}")
+
+    # Fine grid
+    low, high = frequency[0], frequency[-1]
+    grid = np.geomspace(low, high, max(int(200 * np.log10(high / low)), 2))
+    if samples > 1:
+        step = 1 / (32 * samples * period)
+        if high / step > 2e6:
+            raise EncError(f"the sweep to {high:.3g} Hz is too wide for {samples} samples")
+        grid = np.union1d(grid, np.arange(low, high, step))
+    grid = np.union1d(grid, frequency)
+
+    # Integral
+    spectrum = np.exp(PchipInterpolator(np.log(frequency), np.log(psd))(np.log(grid)))
+    phase = np.pi * grid * period
+    denominator = np.sin(phase)
+    near = np.abs(denominator) < 1e-9
+    kernel = np.where(near, float(samples) ** 2,
+                      (np.sin(samples * phase) / np.where(near, 1.0, denominator)) ** 2)
+    return float(np.trapezoid(spectrum * kernel, grid))
+
+
 def sampled_terms(temperature, gain, cf=1.6e-12, c1=4e-12, divider=0.95,
                   cs=300e-15, cf_int=1.2e-12, transfers=8):
     """Sampled kT/C terms (electrons) at a temperature in Celsius.

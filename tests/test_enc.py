@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ottava.enc import (ELECTRON, ESTIMATE_NOTE, EncError, estimate, noise_enc, print_estimate,
-                        sampled_terms, weighting_transform)
+                        sample_sum_variance, sampled_terms, weighting_transform)
 
 BOLTZMANN = 1.380649e-23
 PERIOD = 19.27e-9
@@ -141,3 +141,36 @@ def test_estimate_names_its_noise_term():
     result = estimate(1000.0, 27, 1.1e12, noise_name="enc_csa_e")
     assert list(result.terms)[0] == "enc_csa_e"
     assert result.terms["enc_csa_e"] == 1000.0
+
+
+# Sums of samples a period apart
+WHITE = 1e-17
+
+
+def test_sample_sum_of_white_noise():
+    # Samples of white noise are independent: the sum's variance is n times one's.
+    band = FREQUENCY[-1] - FREQUENCY[0]
+    psd = np.full(len(FREQUENCY), WHITE)
+    assert sample_sum_variance(FREQUENCY, psd, 1, PERIOD) == pytest.approx(WHITE * band, rel=1e-6)
+    assert sample_sum_variance(FREQUENCY, psd, 8, PERIOD) == pytest.approx(8 * WHITE * band, rel=0.01)
+
+
+def test_sample_sum_of_slow_noise():
+    # Noise far below 1/T is the same in every sample, so the sum's variance is n^2 times one's.
+    psd = WHITE / (1 + (FREQUENCY / 1e4) ** 6)
+    one = sample_sum_variance(FREQUENCY, psd, 1, PERIOD)
+    assert sample_sum_variance(FREQUENCY, psd, 8, PERIOD) == pytest.approx(64 * one, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, psd, samples, period", [
+    (FREQUENCY[:-1], np.full(len(FREQUENCY), WHITE), 8, PERIOD),
+    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, WHITE), 8, PERIOD),
+    (FREQUENCY, np.where(FREQUENCY > 1e6, -WHITE, WHITE), 8, PERIOD),
+    (FREQUENCY[::-1], np.full(len(FREQUENCY), WHITE), 8, PERIOD),
+    (FREQUENCY, np.full(len(FREQUENCY), WHITE), 0, PERIOD),
+    (FREQUENCY, np.full(len(FREQUENCY), WHITE), 2.5, PERIOD),
+    (FREQUENCY, np.full(len(FREQUENCY), WHITE), 8, 0.0),
+])
+def test_sample_sum_refuses_garbled_input(frequency, psd, samples, period):
+    with pytest.raises(EncError):
+        sample_sum_variance(frequency, psd, samples, period)

@@ -53,8 +53,8 @@ ENC bench by block, `signoff sim signoff/ottava.toml enc --corner C --samples
 | reset, kT Cf (enc_reset_e) | 508 | 485 |
 | level shift, kT/C1 (enc_level_shift_e) | 234 | 224 |
 | integrator kT/C (enc_integrator_e) | 994 | 851 |
-| OTA at the integrator input (enc_ota_e) | 1.1 | 1.0 |
-| total (enc_e) | 1888 | 1714 |
+| OTA at the integrator input, PHI1 alone (enc_ota_e before the PHI2 term) | 1.1 | 1.0 |
+| total without the PHI2 term (enc_e) | 1888 | 1714 |
 | rise, 10 to 90 % (periods) | 3.54 | 3.21 |
 | gain (V/pC) | 1.167 | 1.300 |
 | weighting run (minutes) | 18.7 | 18.4 |
@@ -75,10 +75,30 @@ at -0.028 and -0.010. The calibration output reads 0.23 at 1.97 periods, where
 that sum reads 0.10. That charge is in crossing 6, whose v_refi dip the real
 integrator samples.
 
+## The OTA's sampled noise
+The OTA's noise reaches the output in two ways that the .noise run at the
+integrating operating point does not see. When each PHI2 opens, the two Cs
+keep the noise that stands between the OTA's inputs, and Cf sums the eight of
+them. At the read instant the output carries that noise once more, since in the
+hold Cf alone closes the loop. The bench now runs a third deck for it: the
+integrator alone in PHI2, with the DC state of the OTA's loop bench (pm_ota),
+and a .noise run at the OTA's inputs summed over the OTA's devices. The eight
+PHI2 samples are weighted by |sum of exp(j 2 pi f k T)|^2, so the flicker noise
+adds in step and the white noise at random (ottava.enc.sample_sum_variance,
+with tests on white and on slow noise). The read instant takes one sample of
+the same spectrum, where the hold's wider loop would give about 10 % more.
+
+At tt the OTA's input noise is 6.7 nV/rtHz at 10 MHz, with its flicker corner
+near 1 MHz, and 125 uV rms over the PHI2 loop's band. The term is 831 e-, most
+of it from the read instant, against the plan's 250 e-, and with it the
+estimate at tt is 2063 e- (`signoff sim signoff/ottava.toml enc --corner tt
+--samples 0`, three drawn blocks extracted; its weighting run and noise decks,
+with the OTA term's estimate run again from that run's files after a fix to the
+bench's log check). The terms at tt are the table's above but for the OTA.
+
 ## Still open
-The OTA's term is only its noise at `buf` minus `v_refi` with PHI1 closed, where
-the OTA is not in the signal path. Its noise during the charge transfer in PHI2,
-the budget's 250 e-, is not estimated by any bench yet. The ss_cold, ss_hot
+The OTA's own term puts the estimate over the specification's 2000 e- at tt.
+Lowering it is the ENC issue's work. The ss_cold, ss_hot
 and ff_hot runs need the mended channel numerics, and ss_hot is the corner that
 the budget expects to be worst. The middle empty crossing sits at the knee that
 we measured at tt. Whether the other corners settle as fast is not known yet;
