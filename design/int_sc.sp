@@ -92,24 +92,39 @@ xminv_ir_d4_p ir_d4 ir_b3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 * two replicas in place of Cs(buf - v_refi)/2, which moved with the signal.
 * The late phase rises about 1 ns after p1_d4 but falls with it, so the v_refi
 * switch is open before phi2 can close the input-plate short.
-xminv_p1_e1_n p1_e1 p1_d4 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow inverter
-xminv_p1_e1_p p1_e1 p1_d4 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xce1 p1_e1 vss cap_cmim w=4u l=4u $ 24 fF, half of the delay
-xminv_p1_e2_n p1_e2 p1_e1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xminv_p1_e2_p p1_e2 p1_e1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xce2 p1_e2 vss cap_cmim w=4u l=4u
-* p1_lb = nand(p1_d4, p1_e2)
+* The delay is two stages of the kit's delay cell, drawn out here: a small
+* inverter, two long ones and a strong one each. Two slow inverters on 24 fF
+* each gave a ramp of 2.5 ns at ss_hot, over which the simulator's step grew to
+* 0.6 ns, and the NAND, the NOR and both switches behind them then flipped
+* within one step; the channel runs stopped there (note on channel speed).
+xminv_p1_e1_n p1_e1 p1_d4 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u $ delay cell, input
+xminv_p1_e1_p p1_e1 p1_d4 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xminv_p1_e2_n p1_e2 p1_e1 vss vss sg13_lv_nmos w=0.42u l=0.5u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u $ long, the delay
+xminv_p1_e2_p p1_e2 p1_e1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p1_e3_n p1_e3 p1_e2 vss vss sg13_lv_nmos w=0.42u l=0.5u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xminv_p1_e3_p p1_e3 p1_e2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p1_e4_n p1_e4 p1_e3 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u $ output
+xminv_p1_e4_p p1_e4 p1_e3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+xminv_p1_e5_n p1_e5 p1_e4 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u $ second delay cell
+xminv_p1_e5_p p1_e5 p1_e4 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xminv_p1_e6_n p1_e6 p1_e5 vss vss sg13_lv_nmos w=0.42u l=0.5u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xminv_p1_e6_p p1_e6 p1_e5 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p1_e7_n p1_e7 p1_e6 vss vss sg13_lv_nmos w=0.42u l=0.5u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xminv_p1_e7_p p1_e7 p1_e6 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p1_e8_n p1_e8 p1_e7 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xminv_p1_e8_p p1_e8 p1_e7 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+* p1_lb = nand(p1_d4, p1_e8)
 xmnand_a p1_lb p1_d4 nand_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnand_b nand_mid p1_e2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnand_b nand_mid p1_e8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnand_c p1_lb p1_d4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnand_d p1_lb p1_e2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnand_d p1_lb p1_e8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xminv_p1_l_n p1_l p1_lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xminv_p1_l_p p1_l p1_lb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* p1_pre = nor(p1_b3, p1_e2), high from the start of phi1 until the late phase
+* p1_pre = nor(p1_b3, p1_e8), high from the start of phi1 until the late phase
 xmnor_a p1_pre p1_b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnor_b p1_pre p1_e2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnor_b p1_pre p1_e8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnor_c nor_mid p1_b3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnor_d p1_pre p1_e2 nor_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnor_d p1_pre p1_e8 nor_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xminv_p1_preb_n p1_preb p1_pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xminv_p1_preb_p p1_preb p1_pre vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
