@@ -61,12 +61,14 @@ cdet inp 0 20p
 * first half of period 15 and is held from its middle
 * Calibration decks keep that switch closed (sar_clock=0): its kick in period 15
 * stops long runs at ss_cold with a timestep too small, and they read out_cal.
+* The switch also tracks from the start to the first hold. Held from t = 0, the
+* SAR capacitor had only leakage to set its level at the operating point.
 .param sar_clock=0
 xcp out_cal_p 0 cap_cmim w=25.6u l=25.6u
 xcn out_cal_n 0 cap_cmim w=25.6u l=25.6u
 xsars out_sci sar sci_s 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xcs sci_s 0 cap_cmim w=25.6u l=25.6u
-vsar sar_s 0 pulse({vdd*(1-sar_clock)} {vdd} {tzero+15*tclk} 0.2n 0.2n {0.5*tclk-0.4n} {16*tclk})
+vsar sar_s 0 pulse({vdd} {vdd*(1-sar_clock)} {tzero+15.5*tclk-0.2n} 0.2n 0.2n {15.5*tclk} {16*tclk})
 rsar sar_s sar 50
 
 xfe inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias
