@@ -2,9 +2,9 @@
 
 Magic writes every finger of a drawn transistor as a device of its own, so a
 channel run simulates each one. Fingers with the same model, gate, bulk, length
-and drain and source in either order become one device with their widths,
-finger counts and junction areas summed. Every other line, the parasitic
-capacitors among them, is written as Magic wrote it.
+and other parameters, and the same drain and source in either order, become one
+device with their widths, finger counts and junction areas summed. Every other
+line, the parasitic capacitors among them, is written as Magic wrote it.
 
     python3 layout/merge.py build/extracted/csa_amp.spice build/merged/csa_amp.spice
 """
@@ -41,7 +41,8 @@ class Transistor:
 
     def key(self):
         ends = tuple(sorted((self.drain, self.source)))
-        return self.model, self.gate, self.bulk, value(self.params["l"]), ends
+        others = tuple(sorted((key, text) for key, text in self.params.items() if key not in SUMMED + ("l",)))
+        return self.model, self.gate, self.bulk, value(self.params["l"]), ends, others
 
     def add(self, other):
         # a finger drawn the other way round brings its drain areas to our source
