@@ -22,6 +22,20 @@ xcboot top bot cap_cmim w={cbw} l={cbw} $ about eight times the gate node
 xswitch b gate a vss sg13_lv_nmos w={wsw} l=0.13u ng=2 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+1.4e-6} pd={2*wsw+1.4e-6}
 .ends int_sc_switch
 
+* The integrator's reset phase while the channel starts: irst or start.
+* In the sequencer's reset phi1, phi2 and irst are all low, so the OTA's inputs
+* and Cs sat on capacitors and gates alone and had no level at the operating
+* point, which then failed at ss_cold. The channel holds irst while the
+* amplifier's bias filters are bypassed, from reset to period 15 of crossing 0.
+.subckt int_sc_start irst start irst_out vdd vss
+xmnor_a irst_b irst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnor_b irst_b start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnor_c nor_mid irst vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnor_d irst_b start nor_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminv_n irst_out irst_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv_p irst_out irst_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends int_sc_start
+
 * Switched-capacitor integrator around int_ota, forward Euler, fully differential.
 * phi1 samples buf and v_refi on the two Cs against v_icm; phi2 shorts their
 * input plates and moves the difference onto Cf. irst parks Cf between v_icm and

@@ -349,5 +349,201 @@ period 9 of crossing 2, with a timestep too small on vdd (function,
 baseline_cal, inl_cal and the ENC weighting run). The ENC weighting run at
 ff_hot stopped at 0.572 us, and the ENC, inl_sci and baseline_sci decks at
 ss_cold at their operating point or first time point. The run of 765a384
-before it had stopped other decks, at tt and at the fast corners. We have not
-looked at the new instants, and they stay on the pending list.
+before it had stopped other decks, at tt and at the fast corners. The next
+sections take these stops one by one.
+
+## Merged extracted netlists
+Magic writes every finger of a drawn device as a transistor of its own, so the
+drawn csa_amp simulated 338 transistors. layout/merge.py reads the netlist that
+`signoff extract` writes and joins the fingers that share model, gate, bulk,
+length and both ends (in either order) into one device, with their widths,
+finger counts and junction areas summed. Every parasitic capacitor and every
+other line stays as Magic wrote it. csa_amp comes to 36 transistors (its 35 and
+the input pair's shorted dummies), slow_reset goes from 49 to 27, and cal_cap
+has no transistor. `make layout` builds the merged netlists after the GDS, and
+each drawn block's `extracted` key names them, in the channel's configuration
+and in the block's own. Each block's own `signoff run` passed lvs, pex and its
+pm_csa_cal row with them.
+
+| figure at tt | Magic's netlist | merged | run |
+|---|---|---|---|
+| out_fs_v | 0.46351 V | 0.46453 V (+0.22 %) | function, `signoff sim`, three drawn blocks extracted |
+| residual_pct | 0.264 % | 0.168 % | the same runs |
+| function deck, wall time | 355 s | 280 s (-21 %) | the same runs, side by side on the shared machine |
+| pm_csa_cal | 63.47 deg | 63.36 deg | `signoff run signoff/csa_amp.toml`, csa_amp extracted alone |
+
+Over the five corners pm_csa_cal moved by -0.15 to +0.12 deg. These runs had
+the integrator's late phase as it was before the next section. `-D
+merged=build/extracted` runs the channel's configuration on Magic's own
+netlists again.
+
+## Late-phase stop at ss_hot
+
+### What we saw
+Every ss_hot channel deck of the sign-off run of b5ba002 stopped at 0.863 us,
+5.5 ns after the rising edge of period 9 in crossing 2. The review's hand run
+of the function deck, with every node saved from 0.80 us, showed int_sc's late
+phase `p1_e2`, the output of the slow inverter with
+24 fF on it, rising 0.21 V and then 0.28 V a step straight into the NAND that
+makes `p1_lb` and the NOR that makes `p1_pre`. With its end time at 0.8631 us
+the same run went through.
+
+We first put an inverter pair after the slow stage, so that only an inverter
+saw the ramp. The function deck at ss_hot (`signoff sim`, drawn blocks
+extracted and merged) then stopped at 1.5946 us, at the same edge in period 15
+of crossing 4, 4.8 ns after the clock edge. A hand run of that deck with every
+node saved from 1.57 us went through, and it showed the edge. `p1_e2` rose
+over 2.5 ns with steps of 0.5 to 0.67 ns, and within one step of 0.67 ns the
+squared phase went from 0.02 to 0.99 V, `p1_lb` from 0.73 to 0.05 V, `p1_l`
+from 0 to 1.01 V and `p1_pre` from 1.08 to 0.08 V, while the gates of the
+precharge and v_refi switches moved 1.2 to 1.3 V.
+
+### Cause
+Numerics at a badly driven node. Along the slow ramp the step grows to several
+tenths of a nanosecond, and the gates and switches behind it then change state
+within one step. The stop moves with the end time and with the instant from
+which a run saves, and both only change the largest step (0.97 ns in place of
+1 ns in our hand run).
+
+### Fix
+The late phase now takes its delay from two stages of the kit's delay cell,
+drawn out in int_sc as transistors (a small inverter, two inverters of 0.5 um
+length and a strong one in each), so no node of the chain ramps slowly. The
+delay from `p1_d4` to `p1_l`, and the break between the precharge switch's
+drive and the v_refi switch's, at half supply (int_sc alone, hand runs):
+
+| corner | slow inverters on 24 fF | delay-cell stages |
+|---|---|---|
+| tt | 2.03 ns, drives overlap by 65 ps | 0.86 ns, 30 ps apart |
+| ss_hot | 3.32 ns, overlap 37 ps | 1.30 ns, 50 ps apart |
+| ff_cold | 1.42 ns, overlap 87 ps | 0.63 ns, 19 ps apart |
+
+The old stage gave 2 ns at tt where int_sc's comment said about 1 ns, and its
+precharge drive overlapped the v_refi drive at every corner. The precharge now
+lasts 0.61 to 1.24 ns, five or more time constants of Cs through a switch of
+under 400 Ohm (an estimate from the switch's sizing, not a run).
+
+| deck, corner | before | with the delay-cell stages | run |
+|---|---|---|---|
+| function, ss_hot | stops at 0.863 us | 0.42043 V, residual 1.108 %, to its end | `signoff sim`, drawn blocks merged |
+| inl_cal, ss_hot | stops at 0.863 us | 0.329 %, to its end | `signoff sim` |
+| enc weighting run, ss_hot | stops at 0.863 us | to its end (18 crossings); the bench then refuses the weighting function, which ends at 9.4 % of its peak | `signoff sim enc` |
+| function, tt | 0.46453 V, residual 0.168 % | 0.46456 V, residual 0.197 % | `signoff sim`, drawn blocks merged |
+| inl_cal, tt | 0.269 % | 0.261 % | hand run of the same deck with the old int_sc; `signoff sim` |
+
+At tt out_fs_v moved by 0.03 mV, 0.008 % of full scale, the residual by 0.03 %
+of full scale and the INL by 0.008 points, all within 0.05 % of full scale.
+The ss_hot residual misses the specification's 1 %, and the ENC weighting run
+at ff_hot, which had stopped at 0.572 us, now runs to its end too (the bench
+refuses its weighting function, which ends at 15.3 % of its peak). In that
+run every one of the 18 crossings has its eight PHI1 pulses at the same
+places, so we did not see the lost clock period of the pending list there.
+
+## Operating point at ss_cold
+
+### What we saw
+At ss_cold the ENC weighting deck, inl_sci and baseline_sci of the sign-off run
+of b5ba002 found no operating point. In our runs of the channel's operating
+point alone (the function deck's circuit with `.op`, drawn blocks merged, hand
+runs) at ss_cold, gmin and source stepping both failed in calibration mode and
+ngspice fell back on its transient operating point, and with the mode pin
+high it needed source stepping. gmin stepping reported a singular matrix at
+`ra2_np`, a refresh node of the OTA's output CMFB. inl_sci and baseline_sci at
+ss_cold (`signoff sim`) found their point through the transient fallback too.
+
+### Cause
+Two nodes have no level at the operating point. In its reset, the sequencer
+holds phi1, phi2 and irst low, so every switch on the OTA's inputs and on Cs
+is open, and the inputs sit on Cf, Cs and the gates of the input pair alone,
+like the OTA's CMFB nodes. Only leakage and rshunt set them, and the OTA has no
+feedback at DC. At the other four corners the point is found, but with the
+OTA inputs at 0.65 to 0.96 V against v_icm at 0.31 to 0.38 V and the outputs
+anywhere from 0.01 to 0.37 V. With 1 GOhm from each OTA input to
+v_icm in a hand run, the first gmin stepping found the point at ss_cold, and
+the inputs stood 77 mV above v_icm, so the input pair's gate leakage
+is about 77 pA.
+
+The science decks hold the SAR model's capacitor from t = 0 (sar_clock=1),
+so it too had only leakage to set it. It sat at 0.081 V against out_sci at
+0.345 V.
+
+### Fix
+The shared bench's SAR clock now tracks from t = 0 to the first hold, in the
+middle of period 15 of crossing 0, and then runs as before, so no crossing
+that a deck reads changes. At ss_cold the science point is then found by
+source stepping in place of the transient fallback (hand run).
+
+The integrator now sits in its reset phase while the channel starts. A gate
+beside int_sc (int_sc_start, in the integrator's file, placed in frontend)
+gives the integrator irst or bypass_amp, which the sequencer holds high from
+its reset to period 15 of crossing 0. At the operating point the OTA's inputs
+and Cf's input plates are then on v_icm and its output plates on v_cm, as in
+every crossing's IRST, and the integrator block bench already starts its runs
+inside IRST for that reason. The sequencer could do the same by holding irst
+in its own reset; we ran that too, by hand, with the synthesised netlist's irst
+gate fed by irst_q or the inverted run_n.
+
+| operating point, hand runs | irst low in reset (before) | irst high in reset, either way |
+|---|---|---|
+| ss_cold, calibration | transient fallback | gmin stepping |
+| ss_cold, science, SAR tracking | source stepping | gmin stepping |
+| ss_cold, science, SAR held from t = 0 (merged only) | transient fallback | gmin stepping |
+| tt, ss_hot, ff_cold, ff_hot, both modes | gmin stepping; OTA inputs at 0.65 to 0.96 V | gmin stepping; OTA inputs at v_icm |
+
+Each row holds for the drawn blocks as schematics and as the merged extracted
+netlists alike. Newton's first try failed at every corner either way. With irst
+high in reset dynamic gmin stepping found all 20 points (five corners, two
+modes, two netlists), with int_sc_start and with the sequencer's variant.
+
+This is a repair, and it moves the figures. The OTA's outputs now start near
+ground, since its CMFB nodes still have no level at the operating point, and
+the refresh takes them about 9 % of the way a period, so crossing 3 still
+carries the start. Function deck at tt (`signoff sim`, drawn blocks merged):
+
+| start | out_fs_v | residual_pct | common mode in crossing 3 |
+|---|---|---|---|
+| irst low in reset | 0.46456 V | 0.197 % | -2.8 to +15.6 mV |
+| int_sc_start | 0.46544 V (+0.20 % of full scale) | 0.203 % | +18.1 to +63.7 mV |
+| the sequencer's variant (hand run) | 0.46551 V | 0.208 % | +18.2 to +58.0 mV |
+
+The same start moved the other figures at the corners we ran:
+
+| deck, corner | irst low in reset | int_sc_start |
+|---|---|---|
+| function, ss_hot | 0.42043 V, residual 1.108 % | 0.41486 V (-1.3 % of full scale), residual 1.155 %, common mode +29.1 to +62.6 mV |
+| inl_cal, tt | 0.261 % | 0.339 % |
+| function, ss_cold | no operating point after the late-phase change | 0.42183 V, residual 1.860 %, common mode +44.9 to +94.2 mV |
+| baseline_sci, ss_cold | 0.388 %, transient fallback | 0.390 %, gmin stepping |
+| inl_sci, ss_cold | 0.384 %, transient fallback | 0.384 %, gmin stepping | Before, the start depended on where
+leakage left the OTA's outputs, 0.37 V at tt and 1.07 V at ss_cold. A start of the
+OTA's CMFB at its settled charge while the channel holds irst, or decks that
+read later crossings, would take the start out of the figures; neither is done.
+
+Before int_sc_start, with the SAR clock changed, the decks that had stopped at
+ss_cold ran to their ends (`signoff sim`, drawn blocks merged):
+
+| deck at ss_cold | operating point | result |
+|---|---|---|
+| baseline_sci | transient fallback | residual 0.388 % |
+| inl_sci | transient fallback | INL 0.384 % |
+| ENC weighting run | source stepping | to its end; the bench's .noise deck then fell back on the transient operating point and read csa_dc_v at 0.366 V, so the bench gave no figure |
+
+The ENC bench's .noise deck holds phi1 high and phi2 and irst low, so its OTA
+inputs have no level either.
+
+## Run times
+Wall times of the `signoff sim` runs above, one deck at one corner, on the
+machine shared with up to five other runs:
+
+| deck | corner | wall time |
+|---|---|---|
+| function | tt | 281 s |
+| function | ss_hot | 299 s |
+| inl_cal | tt | 422 s |
+| inl_cal | ss_hot | 453 s |
+| baseline_sci | ss_cold | 291 s |
+| inl_sci | ss_cold | 490 s |
+| startup | ss_hot | 585 s, ready_us 3.28 us against 3.0 |
+| enc | ss_hot | 870 s |
+| enc | ff_hot | 820 s |
+| enc | ss_cold | 951 s |
