@@ -23,8 +23,11 @@ WRAPPER = "sequencer_core_cosim"
 PERIOD = 19.27e-9
 # Bridge timing. The dac output crosses mid-supply a quarter period after the
 # clock edge that moved the core, half a period before the driver's flop takes it.
+# Its edge is a kit flop's into one D pin. With 0.2 ns ramps the D pins' input
+# inverters flipped after the ramp's end, within one long step, and the function
+# deck at tt stopped there (note on channel speed).
 ADC_DELAY = 0.1e-9
-DAC_EDGE = 0.2e-9
+DAC_EDGE = 0.05e-9
 CORE_DELAY = PERIOD / 4 - ADC_DELAY - DAC_EDGE / 2
 
 
