@@ -156,7 +156,7 @@ supply. The bridges work at the corner's supply, `vdd`.
 |---|---|---|
 | adc bridge | threshold vdd/2 for both levels, 0.1 ns delay | one threshold leaves no unknown state between the levels |
 | d_cosim | output delay 4.617 ns | the dac output crosses mid-supply a quarter period after the clock edge that moved the core, a quarter period before the driver's flop takes it |
-| dac bridge | 0 to vdd, 0.2 ns edges, vdd/2 for an unknown | the edges of the bench's sources |
+| dac bridge | 0 to vdd, 50 ps edges, vdd/2 for an unknown | a kit flop's edge into one D pin; with 0.2 ns edges the D pins' input inverters flipped after the ramp's end within one step, and a run stopped there (note on the co-simulated sequencer's stop at the dac bridge's edge) |
 | core's input pins | 38.9 fF on clk, 20.4 fF on rst_n, 1.4 fF on mode_in | the pin capacitance of the core's cells in the typical Liberty, which the co-simulated core does not load |
 
 The subcircuit names the compiled core by its whole path, written at build
@@ -177,7 +177,7 @@ ports go missing (hand run of a test deck).
 |---|---|---|
 | function, inl_cal, inl_sci, baseline_sci, weighting, ENC weighting run, mode change, over range | core co-simulated | the channel's speed |
 | power | whole, as transistors | the co-simulated core draws no supply current (finding 25) |
-| startup | whole, as transistors | it runs an operating point and the ramped run in one ngspice process with a reset between them, which the co-simulated core cannot follow; nor would the dac bridge's levels follow the ramped supply |
+| startup | core co-simulated | its ramped run is its only analysis, and v_rst's final level comes from a copy of the bias block on a steady supply; the dac bridge holds the final supply's levels through the ramp, as the bench's clock does, and until rst_n rises they reach only D pins of flops that rst_n holds in reset |
 | seq_spice | whole, as transistors | every corner and the ranges, outside CI |
 
 ## Benches
@@ -255,6 +255,7 @@ core at 0.99 ns stopped (the note on the co-simulated sequencer's stop at the
 dac bridge's edge). The co-simulated core makes a function run 1.9 times
 faster at tt and 2.1 times at ss_cold.
 
+These comparisons ran with the dac bridge's first edges of 0.2 ns.
 `signoff sim` itself ran the function deck with the co-simulated core at tt
 (0.46335 V, gap 1.052 ns, 244 s) and at ss_cold (0.42154 V, baseline 1.96 %,
 gap 1.497 ns, 290 s), the wall times with signoff's own steps.

@@ -1,26 +1,25 @@
 # Co-simulated sequencer: a stop at the dac bridge's edge
 
 ## What we saw
-We ran the function deck at tt with the sequencer's core co-simulated at three
-print steps (hand runs of the deck that `signoff sim` wrote, cal_cap,
-slow_reset and csa_amp extracted). At 1 ns and 1.01 ns it ran through. At
-0.99 ns it stopped at 987.88 ns with a timestep too small, cause unrecorded.
-That instant lies 5.11 ns after the falling clock edge in period 15 of
-crossing 2, within the last 10 ps of the dac bridge's 0.2 ns edge, where four
-D pins of phase_driver (rst_next, hold_off_next, phi2_next_n and frame_next)
-switch together from the core.
-
-The same deck with the whole sequencer as transistors stopped too, at a print
-step of 1.01 ns, at 649.09 ns with a timestep too small on vdd, 3.6 ns after a
-rising clock edge. At 1 ns and 0.99 ns it ran through.
+With the sequencer's core co-simulated and the integrator started in IRST, the
+function deck at tt stopped at 101.5 ns with a timestep too small
+(`signoff sim`, drawn blocks merged). That is 5.2 ns after the falling clock
+edge in period 1 of crossing 0, at the end of the dac bridge's 0.2 ns edge on
+rst_next and release_next_n. Before, with 0.99 ns in place of the 1 ns print
+step, the same deck had stopped at such an edge at 987.88 ns, where four D pins
+of phase_driver switch together.
 
 ## Cause
-Not found. Both stops move with the print step, so they are the channel's
-numerics under the trapezoidal rule (the note on channel speed) and not a
-fault of either sequencer. The co-simulated core moves the D pins' edges a
-quarter period away from the clock edges, so it brings switching instants of
-its own, and a stop can land on them.
+We ran the deck to 200 ns with every node saved. The dac bridge ramped both D
+pins linearly over 0.2 ns. Their flops' input inverters were still half way
+when the ramp ended, and in the next step of 170 ps they went from 0.54 V to
+1.22 V while the flops' inner nodes fell by 0.94 V. No step from that point
+converged. A 0.2 ns linear ramp is slower than any kit flop's output into one
+D pin.
 
 ## Fix
-None yet. The shared channel bench keeps its 1 ns print step, at which the
-function deck runs through at tt and ss_cold with either sequencer.
+The dac bridge's edges are now 50 ps. The function deck then ran through at tt
+(0.46553 V), ss_hot (0.41490 V) and ff_hot (0.51058 V) (`signoff sim`, drawn
+blocks merged). Changing the ramp, the d_cosim delay, `minbreak` or trtol each
+carried that one deck past 200 ns in our hand runs, so the single run shows
+only that the stop moved; the sign-off run is the test over every deck.
