@@ -32,15 +32,16 @@ from weighting import (CHARGE, FIRST, PERIOD, BenchError, crossing_outputs,  # n
 # Impulse delays in periods, one a crossing from crossing FIRST, and None for an
 # empty crossing. The delays are 0.75 period apart over the release and the
 # peak, so the rise is resolved (no gap over 0.75 period in periods 2 to 7). A
-# charge late in RST is not cleared by the end of LS and reads slightly negative,
-# so one delay sits just before its end. The fall of the integrator is linear
+# charge late in RST is not cleared by the end of LS, so one delay sits just
+# before its end, and one a period earlier, where even ss_cold clears a charge
+# (it kept 17 % of one at 1.75 periods). The fall of the integrator is linear
 # and needs few points, and the last is zero.
 # The baseline settles for about four crossings after the bypass opens and then
 # moves slowly, so the middle empty crossing sits early, at that knee. A charge
 # late in a crossing leaves up to 1 % of its peak in the next one, so the crossings
 # before the empty ones hold early charges, which leave the least (note on ENC).
 SCHEDULE = [None, 15.6, 1.75, None, 2.75, 3.5, 4.25, 5.0, 5.75, 6.5, 7.2, 8.2, 10.5, 13.0, 2.0,
-            None]
+            1.0, None]
 DELAYS = [delay for delay in SCHEDULE if delay is not None]
 EMPTY = [FIRST + index for index, delay in enumerate(SCHEDULE) if delay is None]
 # The rise that the delays must resolve, and their largest gap there, in periods

@@ -49,7 +49,7 @@ rirst irst_src irst 50
 * integrator, children placed here to reach the OTA input and supply
 xsc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd_sc vss int_sc
 vos ip ip_ota {vos}
-xota ip_ota in out_p out_n phi1 phi2 irst v_cm ib vdd_ota vss int_ota
+xota ip_ota in out_p out_n phi1 phi2 irst vss v_cm ib vdd_ota vss int_ota
 
 * SAR sampling arrays
 cload_p out_p 0 1p

@@ -54,7 +54,7 @@ rirst irst_src irst 50
 
 * integrator with the loop cut at the OTA outputs
 xsc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst load_p load_n ip in vdd vss int_sc
-xota ipg ing drive_p drive_n phi1 phi2 irst v_cm ib vdd vss int_ota
+xota ipg ing drive_p drive_n phi1 phi2 irst vss v_cm ib vdd vss int_ota
 vopen_p ipg ip dc 0 ac {aopen}
 vopen_n ing in dc 0 ac {aopen} 180
 copen_p ip 0 {copen}

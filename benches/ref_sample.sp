@@ -62,7 +62,7 @@ rbypass bypass_src bypass 50
 xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd vss bias
 xbuf csa_out buf ls v_ls ib_buf vdd vss buffer
 xsc buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst out_p out_n ip in vdd vss int_sc
-xota ip in out_p out_n phi1 phi2 irst v_cm ib_ota vdd vss int_ota
+xota ip in out_p out_n phi1 phi2 irst vss v_cm ib_ota vdd vss int_ota
 xcp out_p vss cap_cmim w=25.6u l=25.6u $ SAR sampling arrays
 xcn out_n vss cap_cmim w=25.6u l=25.6u
 * the other blocks' bias lines, as their diodes

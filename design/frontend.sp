@@ -12,8 +12,7 @@
 xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd_bias vss bias
 xcsa inp out_sci v_rst rst release hold_off mode bypass_amp ib_csa ib_rep vdd_csa vss csa
 xbuf out_sci buf ls v_ls ib_buf vdd_buf vss buffer
-xint buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst_int ib_ota out_cal_p out_cal_n vdd_int vss integrator
-xstart irst bypass_amp irst_int vdd_int vss int_sc_start
+xint buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst bypass_amp ib_ota out_cal_p out_cal_n vdd_int vss integrator
 * sequencer_cosim runs its core in Icarus and its phase driver as transistors
 .if (sequencer_transistors == 1)
 xseq clk rst_n mode_in mode rst ls release hold_off phi1 phi2 irst bypass bypass_amp frame vdd_seq vss sequencer
@@ -47,5 +46,4 @@ cw_hold_off hold_off vss 30f
 cw_phi1 phi1 vss 20f
 cw_phi2 phi2 vss 20f
 cw_irst irst vss 20f
-cw_irst_int irst_int vss 5f
 .ends frontend

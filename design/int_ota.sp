@@ -5,7 +5,7 @@
 * pulls. Switched-capacitor CMFB on each stage: the sense capacitors keep the
 * common-mode loops closed in every phase, and the refresh capacitors sample
 * their references in phi1 and sit beside the sense capacitors in phi2.
-.subckt int_ota ip in op on phi1 phi2 irst v_cm ib vdd vss
+.subckt int_ota ip in op on phi1 phi2 irst start v_cm ib vdd vss
 
 * bias
 xmbias ib ib vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ 10 uA diode, unit of every PMOS mirror and the level of the PMOS output gates
@@ -128,5 +128,23 @@ xms2cn_nn ra2_nn phi2 on vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 xms2cp_nn ra2_nn phi2_b on vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2dn_nn rb2_nn phi2 g_n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms2dp_nn rb2_nn phi2_b g_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* start
+* The CMFB gates sit on capacitors and gates alone, so at the operating point
+* leakage set them, and the OTA's outputs started near ground. The refresh
+* then took three crossings to bring them back, and a mismatch sample still
+* carried 24 mV of it into crossing 2 (note on channel speed). While the
+* channel starts, each CMFB gate is held at the reference that its refresh
+* samples and the first stage's outputs at their replica's level, where the
+* settled OTA has them within 15 mV (pm_ota's operating point, tt). The outputs
+* are left free: held at v_cm too, they pushed their current imbalance into
+* v_cm and moved it by 50 mV at tt.
+xminv_start_n start_b start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminv_start_p start_b start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst_ctrl1 ctrl1 start vbn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.40 V
+xmst_x_p x_p start vx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.38 V
+xmst_x_n x_n start vx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst_g_p g_p start_b ib vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.70 V, where an NMOS would not conduct at ss_cold
+xmst_g_n g_n start_b ib vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends int_ota

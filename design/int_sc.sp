@@ -25,8 +25,8 @@ xswitch b gate a vss sg13_lv_nmos w={wsw} l=0.13u ng=2 as={wsw*0.34e-6} ad={wsw*
 * The integrator's reset phase while the channel starts: irst or start.
 * In the sequencer's reset phi1, phi2 and irst are all low, so the OTA's inputs
 * and Cs sat on capacitors and gates alone and had no level at the operating
-* point, which then failed at ss_cold. The channel holds irst while the
-* amplifier's bias filters are bypassed, from reset to period 15 of crossing 0.
+* point, which then failed at ss_cold. The channel's start is bypass_amp, high
+* from reset to period 15 of crossing 0.
 .subckt int_sc_start irst start irst_out vdd vss
 xmnor_a irst_b irst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnor_b irst_b start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -21,14 +21,17 @@ WRAPPER = "sequencer_core_cosim"
 
 # Clock period of the channel benches
 PERIOD = 19.27e-9
-# Bridge timing. The dac output crosses mid-supply a quarter period after the
-# clock edge that moved the core, half a period before the driver's flop takes it.
-# Its edge is a kit flop's into one D pin. With 0.2 ns ramps the D pins' input
-# inverters flipped after the ramp's end, within one long step, and the function
-# deck at tt stopped there (note on channel speed).
+# Bridge timing. The dac output crosses mid-supply 0.35 ns after the clock edge
+# that moved the core, about a kit flop's clock-to-output delay, and the
+# driver's flop takes it half a period after that edge, so both its setup and
+# its hold margin are over 9 ns. Its edge is a kit flop's into one D pin.
+# The D pins once moved a quarter period after the edge, with 0.2 ns ramps, in
+# the middle of a quiet stretch where the simulator's steps are long, and
+# channel runs stopped there (note on channel speed).
 ADC_DELAY = 0.1e-9
 DAC_EDGE = 0.05e-9
-CORE_DELAY = PERIOD / 4 - ADC_DELAY - DAC_EDGE / 2
+CLOCK_TO_OUTPUT = 0.35e-9
+CORE_DELAY = CLOCK_TO_OUTPUT - ADC_DELAY - DAC_EDGE / 2
 
 
 def pin_capacitances(liberty):
