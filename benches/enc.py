@@ -37,11 +37,13 @@ from weighting import (CHARGE, FIRST, PERIOD, BenchError, crossing_outputs,  # n
 # (it kept 17 % of one at 1.75 periods). The fall of the integrator is linear
 # and needs few points, and the last is zero.
 # The baseline settles for about four crossings after the bypass opens and then
-# moves slowly, so the middle empty crossing sits early, at that knee. A charge
-# late in a crossing leaves up to 1 % of its peak in the next one, so the crossings
-# before the empty ones hold early charges, which leave the least (note on ENC).
-SCHEDULE = [None, 15.6, 1.75, None, 2.75, 3.5, 4.25, 5.0, 5.75, 6.5, 7.2, 8.2, 10.5, 13.0, 2.0,
-            1.0, None]
+# moves slowly, so two empty crossings sit early, across that knee, and the late
+# charge, which reads the smallest weight, sits where the drift is slow: placed
+# at crossing 3 it read 8 % of the peak at ss_hot. A charge late in a crossing
+# leaves up to 1 % of its peak in the next one, so the crossings before the
+# empty ones hold early charges, which leave the least (note on ENC).
+SCHEDULE = [None, 1.75, None, 2.75, 3.5, None, 4.25, 5.0, 5.75, 6.5, 7.2, 8.2, 10.5, 13.0, 15.6,
+            2.0, 1.0, None]
 DELAYS = [delay for delay in SCHEDULE if delay is not None]
 EMPTY = [FIRST + index for index, delay in enumerate(SCHEDULE) if delay is None]
 # The rise that the delays must resolve, and their largest gap there, in periods

@@ -51,7 +51,11 @@ xcn out_cal_n 0 cap_cmim w=25.6u l=25.6u
 xbias ibias bypass v_rst v_ls v_refi v_boot v_pre v_icm v_cm ib_csa ib_buf ib_ota ib_rep vdd 0 bias
 xcsa inp out_sci v_rst rst release hold_off mode 0 ib_csa ib_rep vdd 0 csa
 xbuf out_sci buf ls v_ls ib_buf vdd 0 buffer
-xint buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst 0 ib_ota out_cal_p out_cal_n vdd 0 integrator
+* The integrator's start holds its OTA inputs and CMFB gates at their levels,
+* so the operating point has no floating node; it touches neither buf nor
+* v_refi. Without it the point at ss_cold came from ngspice's transient
+* fallback, with the amplifier off its integrating point.
+xint buf v_refi v_boot v_pre v_icm v_cm phi1 phi2 irst vdd ib_ota out_cal_p out_cal_n vdd 0 integrator
 
 .control
 set filetype=binary

@@ -214,3 +214,46 @@ schematic unless a row says otherwise.
      - serious
      - Bottom plates charged from the replica v_boot, the v_refi plate of Cs precharged from a second replica v_pre, 10.6 pF on v_refi (see the note on sampled references)
      - ref_sample bench at every corner, printing the end-of-PHI1 errors on buf and v_refi and their change between an empty and a full-scale crossing
+
+Third review round
+------------------
+
+The third round reviewed the plan after the core was drawn, when the clean-clone
+sign-off run took 100 minutes, every ss_hot channel deck stopped and the ENC
+bench gave no figure. Figures are from the clean-clone sign-off run of this
+revision unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The amplifier's noise at ss_hot leaves no room in the ENC budget
+     - serious
+     - Not done in this revision: the wider pair and the current it needs are open. The ENC bench now prints every term at every corner, the OTA's sampled noise among them (see the note on ENC)
+     - enc at every corner printing each term (ENC_ROW); power at tt (POWER_ROW)
+   * - 24
+     - The six whole-period outputs would reach their switches through the bridge's ideal delay
+     - serious
+     - ``phase_driver`` holds the last flop of every output, clocked by ``clk``; the co-simulated core's D pins move a flop's clock-to-output delay after the edge, half a period before the driver takes them
+     - function at tt and ss_cold with the whole sequencer and with the core co-simulated (hand runs): every edge of crossing 3 within 39 ps, every gap within 38 ps, out_fs_v within 0.061 % at tt and 0.012 % at ss_cold (the sequencer's document)
+   * - 25
+     - The co-simulated core draws no supply current
+     - serious
+     - The power bench runs the whole sequencer as transistors
+     - power at tt (POWER_ROW), the sequencer at 53 uA
+   * - 26
+     - A 40 fC impulse changes the release switch's conductance
+     - serious
+     - The impulses stay at 4 fC; empty crossings at the start, knee and end of the weighting run give a baseline interpolated under each impulse
+     - enc at every corner; tests/test_weighting.py with a known drift, twice it, its opposite sign and none
+   * - 27
+     - The co-simulated core and the merged netlists make a crossing about two times cheaper, not 2.5
+     - serious
+     - Budget of 45 minutes on 8 cores; the function deck reads the calibration baseline too, baseline_cal.sp is gone, and the start-up bench runs the co-simulated core with a copy of the bias block for v_rst's final level
+     - the clean-clone CI time in README (CI_ROW) and the bench table in the note on channel speed

@@ -97,10 +97,10 @@ with the OTA term's estimate run again from that run's files after a fix to the
 bench's log check). The terms at tt are the table's above but for the OTA.
 
 ## Still open
-The OTA's own term puts the estimate over the specification's 2000 e- at tt.
-Lowering it is the ENC issue's work. The ss_cold, ss_hot
-and ff_hot runs need the mended channel numerics, and ss_hot is the corner that
-the budget expects to be worst. The middle empty crossing sits at the knee that
+The OTA's own term puts the estimate over the specification's 2000 e- at tt,
+and enc_cal stays on the pending list with its terms. The OTA's input noise,
+not the integrator's capacitors, sets that term, so a quieter OTA within its
+0.35 mA is the first lever. The middle empty crossing sits at the knee that
 we measured at tt. Whether the other corners settle as fast is not known yet;
 each run prints how far the middle empty crossing leaves the line between the
 first and the last (sampled_drift_bow_mv, 0.22 mV at tt and 0.03 mV at ff_cold).
