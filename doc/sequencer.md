@@ -155,7 +155,7 @@ supply. The bridges work at the corner's supply, `vdd`.
 | element | setting | reason |
 |---|---|---|
 | adc bridge | threshold vdd/2 for both levels, 0.1 ns delay | one threshold leaves no unknown state between the levels |
-| d_cosim | output delay 4.617 ns | the dac output crosses mid-supply a quarter period after the clock edge that moved the core, a quarter period before the driver's flop takes it |
+| d_cosim | output delay 0.225 ns | the dac output crosses mid-supply 0.35 ns after the clock edge that moved the core, about a kit flop's clock-to-output delay, and half a period before the driver's flop takes it, so its setup and hold margins are both over 9 ns |
 | dac bridge | 0 to vdd, 50 ps edges, vdd/2 for an unknown | a kit flop's edge into one D pin; with 0.2 ns edges the D pins' input inverters flipped after the ramp's end within one step, and a run stopped there (note on the co-simulated sequencer's stop at the dac bridge's edge) |
 | core's input pins | 38.9 fF on clk, 20.4 fF on rst_n, 1.4 fF on mode_in | the pin capacitance of the core's cells in the typical Liberty, which the co-simulated core does not load |
 
@@ -255,7 +255,11 @@ core at 0.99 ns stopped (the note on the co-simulated sequencer's stop at the
 dac bridge's edge). The co-simulated core makes a function run 1.9 times
 faster at tt and 2.1 times at ss_cold.
 
-These comparisons ran with the dac bridge's first edges of 0.2 ns.
+These comparisons ran with the bridge's first timing: the D pins moved a
+quarter period after the core's edge, with 0.2 ns edges. Moved there, in the
+middle of a quiet stretch where the simulator's steps are long, they stopped
+channel runs (the note on the co-simulated sequencer's stop at the dac
+bridge's edge), so they now move where a real flop's output would.
 `signoff sim` itself ran the function deck with the co-simulated core at tt
 (0.46335 V, gap 1.052 ns, 244 s) and at ss_cold (0.42154 V, baseline 1.96 %,
 gap 1.497 ns, 290 s), the wall times with signoff's own steps.

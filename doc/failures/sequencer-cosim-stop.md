@@ -18,8 +18,18 @@ converged. A 0.2 ns linear ramp is slower than any kit flop's output into one
 D pin.
 
 ## Fix
-The dac bridge's edges are now 50 ps. The function deck then ran through at tt
-(0.46553 V), ss_hot (0.41490 V) and ff_hot (0.51058 V) (`signoff sim`, drawn
-blocks merged). Changing the ramp, the d_cosim delay, `minbreak` or trtol each
-carried that one deck past 200 ns in our hand runs, so the single run shows
-only that the stop moved; the sign-off run is the test over every deck.
+The dac bridge's edges are now 50 ps, a kit flop's into one D pin. With that
+alone the function deck ran through at tt, ss_hot and ff_hot (`signoff sim`),
+but the clean-clone sign-off run of c50c6ba still stopped the ENC weighting
+run at ss_hot at 1.296 us and the start-up run at ff_cold at 1.402 us, and a
+mismatch sample of the function deck at 1.142 us, each about 5 ns after a clock
+edge, where the D pins moved. A kit buffer between each dac output and its D
+pin moved the ENC stop to 0.728 us, at the same place in another crossing.
+
+The D pins now move 0.35 ns after the clock edge that moves the core, about a
+kit flop's clock-to-output delay and where the whole sequencer's core moves
+them, while the clock edge keeps the simulator's steps short. The driver's
+flop still takes each of them half a period later, so both margins are over
+9 ns. In the clean-clone sign-off run of a5ad0b1 every channel run went to its
+end, and out_fs_v at tt moved by -0.03 % of full scale (0.46380 V against
+0.46394 V).
