@@ -4,26 +4,37 @@ Channel baseline after a full-scale science charge
 .param sar_clock=1
 vmode mode_s 0 {vdd}
 
-* 18 pC early in period 7 of crossing 3; crossings 2 and 4 are empty
-iq inp 0 pulse(0 3.6m {tready+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+* 30 % of 18 pC in crossing 2, 60 % in crossing 3 and 18 pC in crossing 4, each
+* early in period 7; crossing 5 is empty. Larger charges before the full-scale
+* one are what normal running brings, and they leave more behind than empty
+* crossings do.
+* baseline_sci.py runs the deck again with charge=0 as the reference. The empty
+* baseline still drifts by 0.2 mV a crossing after crossing 6, so no crossing of
+* one run is a settled reference.
+.param charge=1
+.param full=3.6m
+iq2 inp 0 pulse(0 {0.30*full*charge} {tready+7.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq3 inp 0 pulse(0 {0.60*full*charge} {tready+23.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
+iq4 inp 0 pulse(0 {1.00*full*charge} {tready+39.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})
 
-.tran 1n {tready+48.5*tclk}
+.tran 1n {tready+64.5*tclk}
 
 .control
 save v(sci_s)
 run
 
-* sampled science outputs of crossings 2, 3 and 4
-let t2 = tready+16*tclk
-let t3 = tready+32*tclk
+* held samples of crossings 4 and 5, read at the start of the next crossing
+* A failed measure keeps the value it had, so each starts from an impossible one.
+let full_v = 1e9
+let after_v = 1e9
 let t4 = tready+48*tclk
-meas tran before_v find v(sci_s) at=$&t2
-meas tran full_v find v(sci_s) at=$&t3
-meas tran after_v find v(sci_s) at=$&t4
-
-* The limit is a lone maximum, so the residual is printed as a magnitude and signed beside it.
-let residual_signed_pct = 100*(after_v-before_v)/(full_v-before_v)
-let residual_pct = abs(residual_signed_pct)
-print residual_signed_pct residual_pct
+let t5 = tready+64*tclk
+meas tran full_v find v(sci_s) at=$&t4
+meas tran after_v find v(sci_s) at=$&t5
+if full_v = 1e9 or after_v = 1e9
+  echo "error: a measure failed"
+  quit 1
+end
+print full_v after_v
 .endc
 .end

@@ -83,10 +83,21 @@ cdet inp 0 20p
 .param sar_clock=0
 xcp out_cal_p 0 cap_cmim w=25.6u l=25.6u
 xcn out_cal_n 0 cap_cmim w=25.6u l=25.6u
-xsars out_sci sar sci_s 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xcs sci_s 0 cap_cmim w=25.6u l=25.6u
 vsar sar_s 0 pulse({vdd} {vdd*(1-sar_clock)} {tzero+15.5*tclk-0.2n} 0.2n 0.2n {15.5*tclk} {16*tclk})
 rsar sar_s sar 50
+.if (sar_clock == 1)
+* The science decks sample through a gate-bootstrapped switch, the integrator's,
+* as a SAR sampling up to 0.6 V at 1.08 V would. With vdd on its gate a plain
+* NMOS no longer tracked out_sci above about 0.55 V at ss_cold: inl_sci read
+* 1.85 % there, and 0.27 % with that gate driven to 1.5 V (hand runs).
+* Its bottom plate charges from the SAR capacitor, as the SAR's own would.
+xsars out_sci sci_s sci_s sar sar_b vdd 0 int_sc_switch wsw=4u cbw=8u
+vsarb sar_b_s 0 pulse(0 {vdd} {tzero+15.5*tclk-0.2n} 0.2n 0.2n {15.5*tclk} {16*tclk})
+rsarb sar_b_s sar_b 50
+.else
+xsars out_sci sar sci_s 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+.endif
 
 xfe inp out_sci out_cal_p out_cal_n clk rst_n mode_in frame ibias
 + vdd_bias vdd_csa vdd_buf vdd_int vdd_seq 0 frontend

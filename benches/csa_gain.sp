@@ -20,7 +20,7 @@ vshift out servo dc 0
 lservo servo gate 1meg
 cac gate drive 1
 vac drive 0 dc 0 ac 1
-xamp gate v_rst out mode 0 ib_csa vdd 0 csa_amp
+xamp gate v_rst out mode 0 0 ib_csa vdd 0 csa_amp
 vmode mode 0 0
 * the buffer's level shift as the load
 xload out 0 cap_cmim w=51.6u l=51.6u

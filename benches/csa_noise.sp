@@ -32,7 +32,7 @@ lhold inp out 1meg
 * The noise source is referred to a source in series with the gate, where the
 * amplifier's own input noise sits. v_rst stays on the bias block, filtered.
 vinj gate inp dc 0 ac 1
-xamp gate v_rst out mode 0 ib_csa vdda 0 csa_amp
+xamp gate v_rst out mode 0 0 ib_csa vdda 0 csa_amp
 
 * next stage
 * The level-shift switch stays weakly on, tens of MOhm, so that the follower's

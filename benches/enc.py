@@ -353,12 +353,18 @@ def estimate(folder, groups, shape, temperature):
     return result, float(frequency[split])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "enc")
+def run_folder(name):
+    """Signoff's run folder, or build/NAME by hand with the project's .spiceinit; and the model lines."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name)
     folder.mkdir(parents=True, exist_ok=True)
     models, under_signoff = model_lines()
     if not under_signoff and not (folder / ".spiceinit").exists():
         shutil.copy(ROOT / ".spiceinit", folder / ".spiceinit")
+    return folder, models, under_signoff
+
+
+def main():
+    folder, models, under_signoff = run_folder("enc")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
     try:

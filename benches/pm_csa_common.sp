@@ -19,7 +19,7 @@ cdet inp 0 20p
 
 * core with its feedback, the injection source at its gate
 vinj gate inp dc 0 ac 1
-xamp gate v_rst out mode 0 ib_csa vdd 0 csa_amp
+xamp gate v_rst out mode rst 0 ib_csa vdd 0 csa_amp
 xcal inp out cal_cap
 xsci inp out mode vdd 0 sci_fb
 

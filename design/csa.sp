@@ -6,7 +6,7 @@
 .include slow_reset.sp
 
 .subckt csa inp out v_rst rst release hold_off mode bypass ib_csa ib_rep vdd vss
-xamp inp v_rst out mode bypass ib_csa vdd vss csa_amp
+xamp inp v_rst out mode rst bypass ib_csa vdd vss csa_amp
 xcal inp out cal_cap
 xsci inp out mode vdd vss sci_fb
 xrst inp out rst release hold_off mode ib_rep vdd vss slow_reset

@@ -5,7 +5,7 @@
 * the output cascode's source still and brings the gain back to 70 dB. A second
 * stage would do it too, but its pole makes the loop unstable while the reset
 * switch passes through a few kOhm.
-.subckt csa_amp inp inn out mode bypass ib vdd vss
+.subckt csa_amp inp inn out mode rst bypass ib vdd vss
 
 * bias from the 10 uA input
 xpb ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,7 +39,12 @@ xnp vcp nb vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xpp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * tail, x145 of the input diode: 1.40 mA at its 0.4 V
-xtail tail pg vdd vdd sg13_lv_pmos w=290u l=0.5u ng=29 as=98.6p ad=98.6p ps=599u pd=599u
+* Science mode opens 4 of its 29 fingers. The sinks then carry 0.23 mA more than
+* the pair, which the output cascode takes, so it stays regulated and can pull the
+* output down in RST, and the amplifier draws no more than in calibration.
+xtail tail pg vdd vdd sg13_lv_pmos w=250u l=0.5u ng=25 as=85p ad=85p ps=517u pd=517u
+xtails tails pg vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+xtailsw tail mode tails vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 
 * input pair at gm/Id 17.5, 0.70 mA each, 1.15 pF of gate each; bodies on the tail for headroom at 1.08 V
 * 900 um by 0.4 um gives gm/Id 17 with 1.9 pF, but 5 % more noise at 10 MHz and more input capacitance.
@@ -86,13 +91,19 @@ xsca cag mode_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 xscb cag mode vreg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcaf vreg vss cap_cmim w=15u l=15u
 
-* science push-pull branch, idle in calibration
-* short and about x6 of the mirror, so it adds little to the mirror pole and sources over 2 mA
+* science push branch, idle in calibration
+* About x6 of the mirror by W/L, so it sources over 4 mA on a full-scale charge
+* and idles near 0.17 mA. At 0.13 um it puts a twelfth of the gate of 100 um by 0.5 um
+* gate on xl, whose pole sets the science margin now that the output cascode carries current.
 xm11 pe mode_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
-xm12 out xl pe vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=207u pd=207u
-xm13 out mode ne vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
-* sinks the branch's idle 0.2 mA
-xm14 ne nb vss vss sg13_lv_nmos w=100u l=2u ng=10 as=34p ad=34p ps=207u pd=207u
+xm12 out xl pe vdd sg13_lv_pmos w=30u l=0.13u ng=3 as=10.2p ad=10.2p ps=62u pd=62u
+
+* science reset sink, 0.3 mA in RST alone
+* The reset joins out to inp and must take the comp load's charge back within the
+* two periods. Drawn for the whole crossing it cost 0.24 mW (note on science-mode power).
+xm15 out rst nr vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
+xm13 nr mode ne vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
+xm14 ne nb vss vss sg13_lv_nmos w=150u l=2u ng=15 as=51p ad=51p ps=310u pd=310u
 
 * In science the x6 branch quadruples the output current per input volt, so
 * a switched 29 pF load brings the loop's crossover back near 35 MHz.

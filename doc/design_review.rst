@@ -41,8 +41,8 @@ First review
    * - 5
      - 18 pC drops inp below 0 V in science mode
      - serious
-     - Push branch in science mode that sources over 2 mA; not enough, since the detector delivers 3.6 mA
-     - inl_sci prints the lowest inp: -39 mV at tt in the first build; -47 mV on the csa_science block bench after the amplifier revision, not met (pending, see the note on science overload)
+     - Push branch in science mode that sources over 4 mA from the mirror, with no fixed sink against it
+     - inl_sci prints the lowest inp: -3.4 mV at ss_cold and +3.1 to +14.6 mV at the other corners (signoff sim, three drawn blocks extracted), not met at ss_cold (pending, see the note on science overload)
    * - 6
      - out_sci sampled on the edge that starts RST
      - serious
@@ -91,8 +91,8 @@ First review
    * - 15
      - Science reset switch saturates at ss_cold
      - minor
-     - 20 um science switch, sized by its saturation current
-     - baseline_sci at every corner (0.38 % at ss_cold; 1.33 % at ff_cold and 1.55 % at ff_hot, pending; clean-clone sign-off run)
+     - 40 um science switch, sized by its saturation current; in science mode the output cascode carries current and the push branch's sink pulls 0.3 mA in RST alone, so the reset settles within RST
+     - baseline_sci at every corner, after charges of 30 % and 60 % and against a run with no charge (note on the science reset)
    * - 16
      - CSA margin at 2 to 6 kOhm and OTA in IRST unmeasured
      - minor
@@ -158,6 +158,9 @@ Changes since the plan
    * - 29 pF switched onto the output in science mode
      - The push branch raises the science crossover to 73 MHz
      - pm_csa_sci over corners
+   * - Science mode opens 4 of the tail's 29 fingers; the push branch's sink draws in RST alone
+     - Its fixed 0.2 mA left the output cascode idle, slowed the science reset and took science mode to 3.13 mW (notes on the science reset and on science-mode power)
+     - power in both modes; baseline_sci
    * - C_h waits at vdd through hold-off
      - The replica cannot charge C_h up within RST
      - release bench
@@ -172,7 +175,7 @@ Changes since the plan
      - startup, function at ss_cold, baseline_sci
    * - The bias block draws about 140 uA, not 70 uA
      - Faster reference settling after the bypass
-     - power (2.71 mW at tt)
+     - power (2.71 mW at tt in calibration mode, first build)
 
 Review of the revision
 ----------------------
@@ -203,7 +206,7 @@ schematic unless a row says otherwise.
      - A larger amplifier breaks the power limit
      - serious
      - The power bench prints each block's current; amplifier 1.49 mA
-     - power at tt (2.99 mW, sign-off); csa_noise bench with the table of device contributions in the note on ENC
+     - power at tt in both modes (figures in the README); csa_noise bench with the table of device contributions in the note on ENC
    * - 21
      - Coarse ENC delays read the rise long
      - serious

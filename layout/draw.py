@@ -321,7 +321,8 @@ def csa_amp():
         ("tap", "vdd"), ("xmi1", 1, 0.13, 1, "mode_b", "mode", "vdd"), ("xpb", 2, 0.5, 1, "ib", "ib", "vdd"),
         ("xpn", 4, 0.5, 1, "nb", "pg", "vdd"), ("xpc", 2, 0.5, 1, "vcn", "pg", "vdd"),
         ("xa1", 2, 0.5, 1, "at", "pg", "vdd"), ("xpp", 1, 2, 1, "vcp", "vcp", "vdd"), ("tap", "vdd"),
-        ("xtail", 290, 0.5, 29, "tail", "pg", "vdd"), ("tap", "vdd"),
+        ("xtail", 250, 0.5, 25, "tail", "pg", "vdd"), ("xtails", 40, 0.5, 4, "tails", "pg", "vdd"),
+        ("xtailsw", 20, 0.13, 2, "tail", "mode", "tails"), ("tap", "vdd"),
         ("well", "tail"), ("tap", "tail"), ("dummy", 20, 0.3, 2, "tail", "tail", "tail"),
         ("xm1", *half, "fl", "inn", "tail"), ("tap", "tail"), ("xm2", *half, "fr", "inp", "tail"), ("tap", "tail"),
         ("xm2", *half, "fr", "inp", "tail"), ("tap", "tail"), ("xm1", *half, "fl", "inn", "tail"),
@@ -329,7 +330,7 @@ def csa_amp():
         ("well", "vdd"), ("tap", "vdd"), ("xa2", 8, 1, 1, "an", "fl", "at"), ("xa3", 8, 1, 1, "vreg", "fr", "at"),
         ("xm7", 30, 0.75, 3, "sl", "xl", "vdd"), ("xm9", 20, 0.5, 2, "xl", "vcp", "sl"), ("tap", "vdd"),
         ("xm10", 20, 0.5, 2, "out", "vcp", "sr"), ("xm8", 30, 0.75, 3, "sr", "xl", "vdd"), ("tap", "vdd"),
-        ("xm11", 80, 0.13, 8, "pe", "mode_b", "vdd"), ("xm12", 100, 0.5, 10, "out", "xl", "pe"), ("tap", "vdd"),
+        ("xm11", 80, 0.13, 8, "pe", "mode_b", "vdd"), ("xm12", 30, 0.13, 3, "out", "xl", "pe"), ("tap", "vdd"),
     ]
     nmos = [
         ("tap", "vss"), ("xmi2", 0.5, 0.13, 1, "mode_b", "mode", "vss"), ("xnc", 2, 2, 1, "vcn", "vcn", "vss"),
@@ -340,18 +341,19 @@ def csa_amp():
         ("xsca", 4, 0.13, 1, "cag", "mode_b", "vss"), ("xscb", 1, 0.13, 1, "cag", "mode", "vreg"), ("tap", "vss"),
         *(item for sink in "ABBABAAB" for item in (sinks[sink], ("tap", "vss"))),
         ("xm5", 20, 1, 2, "xl", "vcnf", "fl"), ("xm6", 40, 1, 4, "out", "vreg", "fr"), ("tap", "vss"),
-        ("xm13", 20, 0.13, 4, "out", "mode", "ne"), ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"),
+        ("xm15", 20, 0.13, 4, "out", "rst", "nr"), ("xm13", 20, 0.13, 4, "nr", "mode", "ne"),
+        ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"), ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"),
         ("xm14", 50, 2, 5, "ne", "nb", "vss"), ("tap", "vss"), ("xswl", 60, 0.13, 6, "csl", "mode", "vss"),
         ("tap", "vss"),
     ]
     # The fold nodes' poles set the phase margin, so fl and fr keep clear of their neighbours (None is a gap).
     # Tail lies next to the PMOS row, so the pair's drain and source lanes run side by side the least.
     tracks = [  # net and width, from the NMOS row up
-        ("vss", 0.8), ("ne", 0.6), ("csl", 0.6), (None, 1.0), ("fl", 0.6), (None, 1.6), ("fr", 0.6), (None, 1.0),
+        ("vss", 0.8), ("ne", 0.6), ("nr", 0.6), ("csl", 0.6), (None, 1.0), ("fl", 0.6), (None, 1.6), ("fr", 0.6), (None, 1.0),
         ("nb", 0.3), ("ns", 0.3), ("vcn", 0.3), ("vcnf", 0.3), ("cag", 0.3), ("vreg", 0.3), ("an", 0.3),
         ("out", 0.8), ("xl", 0.3), ("sl", 0.6), ("sr", 0.6), ("vcp", 0.3), ("at", 0.3), ("inp", 0.3),
-        ("inn", 0.3), ("pe", 0.6), ("mode", 0.3), ("mode_b", 0.3), ("bypass", 0.3), ("pg", 0.3), ("ib", 0.3), ("vdd", 0.8),
-        ("tail", 0.6),
+        ("inn", 0.3), ("pe", 0.6), ("rst", 0.3), ("mode", 0.3), ("mode_b", 0.3), ("bypass", 0.3), ("pg", 0.3), ("ib", 0.3), ("vdd", 0.8),
+        ("tails", 0.6), ("tail", 0.6),
     ]
     size = {
         "load": (60.0, 80.0, 4),       # xcsl: the schematic's three 80 um squares as four units under MIM.g
@@ -365,7 +367,7 @@ def csa_amp():
         ("xrpg", "rhigh", 0.5, 68.0, ("ib", "pg")), ("xrcn", "rhigh", 0.5, 68.0, ("vcn", "vcnf")),
         ("xrns", "rppd", 1.0, 100.0, ("nb", "ns")),
     ]
-    ports = ["inp", "inn", "out", "mode", "bypass", "ib", "vdd", "vss"]
+    ports = ["inp", "inn", "out", "mode", "rst", "bypass", "ib", "vdd", "vss"]
     block = Block("csa_amp")
 
     # NMOS row below the channel, PMOS row above it

@@ -25,18 +25,9 @@ limits are the specification's.
 
 ## Results
 
-The sign-off figures below come from `signoff run` on each configuration, the
-whole run that `.ci/run` makes, on a clean clone of RUN_COMMIT with an empty HOME.
-The channel simulates cal_cap, slow_reset and csa_amp as their merged extracted
-netlists (capacitance only) and every other block as its schematic, with the
-sequencer's core co-simulated in Icarus and its phase driver as transistors;
-each drawn block's own configuration simulates that block alone extracted.
-Every channel run went to its end at every corner and sample. The run ended
-SIGNOFF_VERDICT, cal_cap, slow_reset and csa_amp ended SIGNOFF PASS, and both
-planted faults of the channel were caught. Other figures name their run.
-Everything not met or not built is on `signoff/pending`, which CI prints.
-
-RESULTS_TABLE
+No sign-off run of this revision is recorded yet. When one is, its figures go
+here with its commit, its verdict and its time. Everything not met or not built
+is on `signoff/pending`, which CI prints.
 
 The ENC estimate now counts the OTA's own noise, which the integrator samples
 at the end of each PHI2 and which the output carries at the read instant. That
@@ -71,6 +62,13 @@ Icarus bench) are
 
     make setup test
 
+The start-up figures hold for the power-up sequence of the start-up bench:
+the supply ramps from 0 to its level in 1 us with the clock running, and
+rst_n is held low until the supply reaches 90 %. From a supply that comes up
+in 20 ns, with rst_n rising 0.1 us later, the amplifier's input takes longer to
+reach v_rst and the calibration output longer to settle, so the start-up row
+fails at tt as well as at the slow corners.
+
 While designing, `make sim BENCH=function CORNER=tt` runs one bench at one
 corner, `make layout` draws the core into build/layout, and `make
 release-bench` prints the reset switch's resistance in each release period.
@@ -96,13 +94,13 @@ ss_cold. Both write their tables to doc/runs/.
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone of RUN_COMMIT took CI_MINUTES minutes on 8 cores with an
-empty HOME, against the specification's aim of 30 and our budget of 45. Its
-longest runs were the ENC bench (about 11 minutes of weighting run at each
-corner) and the start-up bench. The channel decks co-simulate the sequencer's
-core and simulate the drawn blocks' merged netlists, which made a function run
-about 2.4 times cheaper in hand runs at tt (note on channel speed, with each bench's time). The
-decks that compare crossings start at `tready`, the first crossing after the
-references' bypass, which costs each of them two crossings. The power bench
-keeps the whole sequencer as transistors, since the co-simulated core draws no
-supply current.
+No clean-clone run of this revision is timed yet. The specification aims at
+30 minutes and our budget is 45 on 8 cores. The longest runs are the ENC bench
+(about 11 minutes of weighting run at each corner), the start-up bench and the
+science baseline bench, which runs its deck twice. The channel decks co-simulate
+the sequencer's core and simulate the drawn blocks' merged netlists, which made
+a function run about 2.4 times cheaper in hand runs at tt (note on channel
+speed, with each bench's time). The decks that compare crossings start at
+`tready`, the first crossing after the references' bypass, which costs each of
+them two crossings. The power bench keeps the whole sequencer as transistors,
+since the co-simulated core draws no supply current.

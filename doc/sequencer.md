@@ -216,7 +216,7 @@ The split netlist has been run at tt only (435 s). The two gaps agree within
 3 ps in every run, so the table gives the smaller. The supply current is the
 mean over two crossings with 200 fF on each output, and the split adds 14 uA
 to it at tt. In the channel the power bench (`signoff sim`, tt, three drawn
-blocks extracted, the whole sequencer as transistors) reads 2.931 mW, with
+blocks extracted, the whole sequencer as transistors) reads 2.931 mW in calibration mode, with
 53.1 uA in the sequencer.
 
 The same seq_spice deck with `sequencer_cosim` in place of `sequencer` (hand

@@ -73,6 +73,4 @@ corners. `-D merged=build/extracted` runs the channel on Magic's own netlists.
 | whole sequencer, Magic's netlists | 0.46351 V | 0.264 % | 355 s | `signoff sim`, side by side |
 | whole sequencer, merged | 0.46453 V | 0.168 % | 280 s | the same |
 
-The sign-off run's time for each bench is in the table below.
-
-SIGNOFF_TIMES
+No sign-off run of this revision has its times recorded yet.

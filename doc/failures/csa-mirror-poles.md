@@ -79,7 +79,7 @@ The science residual moves both ways. On the science block bench it is
 (three blocks extracted). On the block bench the
 residual is mostly how far out recovers in the 9 ns after the SAR switch
 closes on the previous crossing's sample, which the output does against the
-push branch alone, since the output cascode idles off in science mode. At
+push branch alone, since the output cascode then idled off in science mode. At
 ss_cold that bench latches low before and after the change, as in the note on
 the science latch.
 

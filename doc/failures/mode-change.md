@@ -35,9 +35,9 @@ Crossing 2 against crossing 4: -0.11 % and 0.00 % at tt, -0.68 % (3.0 mV) at
 ss_cold, so there the reference had to move.
 
 ## Cause
-Calibration after science: in science mode vreg, the regulation amplifier's
-output, sits near 10 mV (note on the science latch) and the 8 pF regulation
-capacitor is parked with both plates on vreg. At the change back its lower
+Calibration after science: in science mode the 8 pF regulation capacitor is
+parked with both plates on vreg, the regulation amplifier's output. At the
+change back its lower
 plate returns to ground holding no charge, so vreg starts from 0 V and the
 regulation amplifier's 10 uA tail charges 8 pF to 0.468 V: 0.32 V at the end
 of crossing 9, 0.457 V at the end of crossing 10, 0.467 V in crossing 11

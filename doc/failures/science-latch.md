@@ -37,3 +37,8 @@ The ss_cold latch is open. A push branch whose current does not depend on the
 mirror node alone, or a sink that is strong only in RST, would remove it; both
 need the same rework as finding 5. baseline_sci and inl_sci at ss_cold were
 already failing in the first build (2.63 % and 2.09 %).
+
+Science mode now opens part of the tail and draws the push branch's sink in RST
+alone, so the output cascode carries current there (note on the science reset).
+The block bench still settles near 0.07 V at ss_cold after the change in the
+first RST (csa_science, ss_cold, schematic).

@@ -35,6 +35,9 @@ The coupled PMOS keeps inp up, but a light sink cannot take the 72 pF's charge
 back in RST, and the stronger branch lowers the science margin.
 
 ## Fix
-Not done. The branch is as built, and finding 5 stays open at -47 mV (block
-bench, tt). The next attempt is the coupled PMOS with a sink that is strong only
-in RST, for which the amplifier needs the rst phase as a port.
+The push branch's sink now draws only in RST, through a switch on the rst port,
+and science mode opens part of the tail, so the output cascode carries the
+branch's idle current (note on the science reset). The push device is 30 um by
+0.13 um. With no fixed sink against it on the charge, inp now falls to -3.4 mV
+at ss_cold and stays at +3.1 to +14.6 mV at the other corners (inl_sci,
+`signoff sim`, three drawn blocks extracted). Finding 5 stays open at ss_cold.
