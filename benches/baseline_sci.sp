@@ -5,12 +5,11 @@ Channel baseline after a full-scale science charge
 vmode mode_s 0 {vdd}
 
 * 30 % of 18 pC in crossing 2, 60 % in crossing 3 and 18 pC in crossing 4, each
-* early in period 7; crossing 5 is empty. Larger charges before the full-scale
-* one are what normal running brings, and they leave more behind than empty
-* crossings do.
+* early in period 7; crossing 5 is empty. Charges before the full-scale one are
+* what normal running brings.
 * baseline_sci.py runs the deck again with charge=0 as the reference. The empty
-* baseline still drifts by 0.2 mV a crossing after crossing 6, so no crossing of
-* one run is a settled reference.
+* baseline still drifts by 0.2 mV a crossing from crossing 6 to 9 (hand run, tt),
+* so no crossing of one run is a settled reference.
 .param charge=1
 .param full=3.6m
 iq2 inp 0 pulse(0 {0.30*full*charge} {tready+7.2*tclk} 0.1n 0.1n 4.9n {1000*tclk})

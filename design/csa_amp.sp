@@ -92,15 +92,16 @@ xscb cag mode vreg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xcaf vreg vss cap_cmim w=15u l=15u
 
 * science push branch, idle in calibration
-* About x6 of the mirror by W/L, so it sources over 4 mA on a full-scale charge
-* and idles near 0.17 mA. At 0.13 um it puts a twelfth of the gate of 100 um by 0.5 um
-* gate on xl, whose pole sets the science margin now that the output cascode carries current.
+* About x6 of the mirror by W/L, for the 3.6 mA that a full-scale charge draws.
+* At 0.13 um it loads xl with a twelfth of the gate that 100 um by 0.5 um did, and
+* the pole at xl sets the science margin now that the output cascode carries current.
 xm11 pe mode_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=27.2p ad=27.2p ps=165u pd=165u
 xm12 out xl pe vdd sg13_lv_pmos w=30u l=0.13u ng=3 as=10.2p ad=10.2p ps=62u pd=62u
 
 * science reset sink, 0.3 mA in RST alone
 * The reset joins out to inp and must take the comp load's charge back within the
-* two periods. Drawn for the whole crossing it cost 0.24 mW (note on science-mode power).
+* two periods. Drawn through the whole crossing, the former 0.2 mA sink took science
+* mode to 3.13 mW (note on science-mode power).
 xm15 out rst nr vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
 xm13 nr mode ne vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
 xm14 ne nb vss vss sg13_lv_nmos w=150u l=2u ng=15 as=51p ad=51p ps=310u pd=310u

@@ -27,7 +27,7 @@ First review
      - Transmission gates have a dead band at ss_cold
      - serious
      - NMOS switches at 0.35 V or lower; bootstrapped switches on mid-rail nodes of the integrator
-     - switch_ron_int bench (tt, ss_cold, ff_hot) and switch_ron bench (tt); inl_cal at ss_cold (pending)
+     - switch_ron_int bench (tt, ss_cold, ff_hot) and switch_ron bench (tt); inl_cal at ss_cold (0.49 %, clean-clone sign-off run of 89cc7a7)
    * - 3
      - Shorting Cf puts the OTA input common mode at 0.52 V
      - serious
@@ -41,7 +41,7 @@ First review
    * - 5
      - 18 pC drops inp below 0 V in science mode
      - serious
-     - Push branch in science mode that sources over 4 mA from the mirror, with no fixed sink against it
+     - Push branch in science mode about 6 times the mirror, with no fixed sink against it
      - inl_sci prints the lowest inp: -3.4 mV at ss_cold and +3.1 to +14.6 mV at the other corners (signoff sim, three drawn blocks extracted), not met at ss_cold (pending, see the note on science overload)
    * - 6
      - out_sci sampled on the edge that starts RST
@@ -87,7 +87,7 @@ First review
      - 60 dB of gain leaves 0.27 % INL
      - minor
      - 70 dB with a regulated output cascode (see the note on gain)
-     - inl_cal at every corner (0.64 % at ss_cold, the tt run stops, pending; clean-clone sign-off run)
+     - inl_cal at every corner (0.13 to 0.49 %, clean-clone sign-off run of 89cc7a7)
    * - 15
      - Science reset switch saturates at ss_cold
      - minor

@@ -25,9 +25,41 @@ limits are the specification's.
 
 ## Results
 
-No sign-off run of this revision is recorded yet. When one is, its figures go
-here with its commit, its verdict and its time. Everything not met or not built
-is on `signoff/pending`, which CI prints.
+The figures below come from `signoff run` on each configuration, the whole run
+that `.ci/run` makes, on a clean clone of 89cc7a7 with an empty HOME. The
+revision after it changed comments and documents alone. The channel simulates
+cal_cap, slow_reset and csa_amp as their merged extracted netlists (capacitance
+only) and every other block as its schematic, with the sequencer's core
+co-simulated in Icarus and its phase driver as transistors. Each drawn block's
+own configuration simulates that block alone extracted. The channel's run ended
+SIGNOFF OPEN, since everything that failed is on `signoff/pending`; cal_cap,
+slow_reset and csa_amp ended SIGNOFF PASS, and both planted faults of the
+channel were caught. The start-up run at ss_cold gave no figure (its output
+common mode had not levelled out by the end of the run).
+
+| row | limit | worst | where | least | status |
+|---|---|---|---|---|---|
+| function_tt | 0.40 to 0.55 V | 0.4643 V | tt | | met |
+| function | 0.36 to 0.58 V | 0.5193 V | ff_cold | 0.4223 V | met |
+| function_mismatch | 0.36 to 0.58 V | 0.4443 V | tt sample 3 | | met |
+| startup | at most 3.0 us | 3.28 us | ss_hot | 0.98 us | missed, pending |
+| enc_cal | at most 2000 e- | 2449 e- | ss_hot | 1856 e- | missed, pending |
+| inl_cal | at most 0.5 % | 0.493 % | ss_cold | 0.133 % | met |
+| inl_sci | at most 1 % | 0.659 % | ff_cold | 0.095 % | met |
+| baseline_cal | at most 1 % | 1.50 % | ss_cold | 0.10 % | missed, pending |
+| baseline_cal_mismatch | at most 1 % | 1.89 % | tt sample 3 | 0.02 % | missed, pending |
+| baseline_sci | at most 1 % | 0.612 % | ss_hot | 0.007 % | met |
+| pm_csa_cal | at least 55 deg | 64.2 deg | ff_cold | | met |
+| pm_csa_sci | at least 55 deg | 63.7 deg | ff_cold | | met |
+| pm_ota | at least 55 deg | 57.7 deg | ss_cold | | met |
+| pm_ota_mismatch | at least 55 deg | 58.8 deg | tt sample 9 | | met |
+| power | at most 3.0 mW | 2.854 mW, calibration mode (science mode 2.832 mW) | tt | | met |
+| seq_bench, seq_reset | 0 | 0 | | | met |
+| model_peak, seq_setup_slack, seq_hold_slack, seq_route | | | | | not built, pending |
+
+All figures are the channel's with the three drawn blocks extracted, and ENC
+is an estimate. Everything not met or not built is on `signoff/pending`, which
+CI prints.
 
 The ENC estimate now counts the OTA's own noise, which the integrator samples
 at the end of each PHI2 and which the output carries at the read instant. That
@@ -94,10 +126,12 @@ ss_cold. Both write their tables to doc/runs/.
 
 ## Simulation time
 
-No clean-clone run of this revision is timed yet. The specification aims at
-30 minutes and our budget is 45 on 8 cores. The longest runs are the ENC bench
-(about 11 minutes of weighting run at each corner), the start-up bench and the
-science baseline bench, which runs its deck twice. The channel decks co-simulate
+The whole `.ci/run` on a clean clone of 89cc7a7 took 64 minutes on 8 cores with
+an empty HOME, against the specification's aim of 30 and our budget of 45, so
+it stands on the pending list. Under the full load each ENC weighting run took
+18 to 20 minutes, the science baseline bench, which runs its deck twice, about
+14 minutes a corner, and the power bench, the last row, ran alone for its last
+8 minutes. The channel decks co-simulate
 the sequencer's core and simulate the drawn blocks' merged netlists, which made
 a function run about 2.4 times cheaper in hand runs at tt (note on channel
 speed, with each bench's time). The decks that compare crossings start at

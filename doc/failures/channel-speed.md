@@ -73,4 +73,15 @@ corners. `-D merged=build/extracted` runs the channel on Magic's own netlists.
 | whole sequencer, Magic's netlists | 0.46351 V | 0.264 % | 355 s | `signoff sim`, side by side |
 | whole sequencer, merged | 0.46453 V | 0.168 % | 280 s | the same |
 
-No sign-off run of this revision has its times recorded yet.
+In the clean-clone sign-off run of 89cc7a7 (64 minutes in all on 8 cores) the
+runs took, read from the bench's own figures or from the times of their logs:
+
+| bench | time a corner | read from |
+|---|---|---|
+| ENC weighting run | 17.8 to 19.6 minutes | the bench's weighting_minutes |
+| science baseline, two runs | about 14 minutes | its logs' times |
+| function, five corners and ten samples | done 10 minutes after the start | its logs' times |
+| power, both modes at tt | ended 8 minutes after every other channel run | its log's time |
+
+In that run signoff started the benches in the order of the specification's rows,
+so the power row ran last.
