@@ -7,7 +7,9 @@ puts 30 % and 60 % of 18 pC in the two crossings before the full-scale one and
 reads the empty crossing after it against the same crossing of a run with no
 charge. The previous bench read against crossing 2 of the same run, whose held
 sample still rises by 0.85 mV to crossing 4 and then falls by about 0.2 mV a
-crossing (hand run, tt), and had no charges before the full-scale one.
+crossing (hand run, tt), and had no charges before the full-scale one. Our
+runs did not give the -1.17 % at tt and -1.54 % at ss_hot that were filed with
+the fault, with these charges or with 1, 10, 30, 60 and 100 % (+0.08 % at tt).
 
 | corner | previous amplifier | now, plain SAR switch, schematic | now, bootstrapped SAR switch |
 |---|---|---|---|
@@ -51,7 +53,7 @@ change the residual by more than 0.1 % at any corner, so we left it out.
 
 ## Attempts
 The block bench runs the amplifier with its bias, buffer and slow reset on
-ideal phases. Figures against a run with no charge, schematic.
+phases from pulse sources through 50 Ohm. Figures against a run with no charge, schematic.
 
 | change | pm_csa_sci at tt | residual |
 |---|---|---|
